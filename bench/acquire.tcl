@@ -27,4 +27,4 @@ lull::sim::figure amplitude_mv [expr {1e3 * [dict get $result amplitude]}]
 lull::sim::figure charge_fc [expr {[dict get $result amplitude] / $lull::gain::nominal}]
 lull::sim::figure time_error_ns [expr {1e9 * ($arrival - [lull::channel::hit_time $phase])}]
 lull::sim::figure power_mw [expr {1e3 * [dict get $run power]}]
-lull::sim::figure longest_run_s [lull::sim::longest]
+lull::sim::summary

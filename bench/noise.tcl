@@ -36,4 +36,4 @@ foreach phase {0 1 2 3 4 5 6 7} {
     lull::sim::figure enc_p${phase}_e $enc
 }
 lull::sim::figure enc_e [lull::reconstruct::worst $results]
-lull::sim::figure longest_run_s [lull::sim::longest]
+lull::sim::summary

@@ -15,4 +15,4 @@ foreach pedestal $pedestals k {0 1 2 3} {
     lull::sim::figure pedestal${k}_mv [expr {1e3 * $pedestal}]
 }
 lull::sim::figure spread_mv [expr {1e3 * sqrt($sum / 3)}]
-lull::sim::figure longest_run_s [lull::sim::longest]
+lull::sim::summary

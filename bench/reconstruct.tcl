@@ -48,4 +48,4 @@ foreach phase {1 5} {
     }
 }
 lull::sim::figure amplitude_error_pct [expr {100 * [lull::reconstruct::worst $errors]}]
-lull::sim::figure longest_run_s [lull::sim::longest]
+lull::sim::summary

@@ -31,4 +31,4 @@ foreach k {0 1 2 3} level $held {
 lull::sim::figure amplitude_fresh_mv [expr {1e3 * $reference}]
 lull::sim::figure amplitude_after_mv [expr {1e3 * [dict get $result amplitude]}]
 lull::sim::figure amplitude_error_pct [expr {100 * abs([dict get $result amplitude] / $reference - 1)}]
-lull::sim::figure longest_run_s [lull::sim::longest]
+lull::sim::summary

@@ -18,10 +18,18 @@ set peak [dict get [lull::reconstruct::pulse $quiet $pedestals $tau $lull::chann
 set gain [expr {$peak / (4e-15 / $electron)}]
 
 # The ripple period divides the sample period, so every sample meets the
-# ripple at one phase. The first edge starts 3 ns before S0 and is moved in
-# 5 ns steps over the 50 ns ripple period.
+# ripple at one phase, an edge 3 ns before the sample. RIPPLE_SHIFTS set to
+# more than 1 moves the first edge in 5 ns steps over the 50 ns ripple
+# period (make ripple-sweep); sign-off runs the first phase alone.
+set shifts 1
+if {[info exists ::env(RIPPLE_SHIFTS)]} {
+    set shifts $::env(RIPPLE_SHIFTS)
+    if {![string is integer -strict $shifts] || $shifts < 1 || $shifts > 10} {
+        error "RIPPLE_SHIFTS must be a whole number from 1 to 10, got \"$shifts\""
+    }
+}
 set changes {}
-for {set shift 0} {$shift < 10} {incr shift} {
+for {set shift 0} {$shift < $shifts} {incr shift} {
     set delay [expr {[lull::channel::sample_time 0] - 3e-9 + $shift * 5e-9}]
     set delay [expr {fmod($delay, 50e-9)}]
     set noisy [dict get [lull::channel::acquire ripple_$shift charge 4 phase $phase \
@@ -35,4 +43,4 @@ for {set shift 0} {$shift < 10} {incr shift} {
 }
 lull::sim::figure gain_uv_e [expr {1e6 * $gain}]
 lull::sim::figure disturbance_e [expr {[lull::reconstruct::worst $changes] / $gain}]
-lull::sim::figure longest_run_s [lull::sim::longest]
+lull::sim::summary

@@ -35,4 +35,4 @@ for {set phase 1} {$phase < 8} {incr phase} {
 }
 lull::sim::figure step_error_ns [expr {1e9 * [lull::reconstruct::worst $deviations]}]
 lull::sim::figure reversals $reversals
-lull::sim::figure longest_run_s [lull::sim::longest]
+lull::sim::summary

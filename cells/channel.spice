@@ -19,6 +19,7 @@
 * vref         100f   bias to every block, 500 um
 * switch gate  10f    level shifter to switch, 50 um
 * outp, outn   20f    buffer to macro pins
+* vdd           9.6 pF of cap_cmim decoupling in the macro, a design part
 
 * ---------------------------------------------------------------------------
 * Whole channel
@@ -36,27 +37,15 @@ cwin     in       vss  30f
 cwcsa    csa_out  vss  20f
 cwsh     sh_out   vss  20f
 cwref    vref     vss  100f
+
+* supply decoupling
+* Four 40 um squares beside the pins. Without them the supply node was
+* set by device capacitance alone, and some transients stalled there.
+xdc0     vdd  vss  cap_cmim  w=40u  l=40u
+xdc1     vdd  vss  cap_cmim  w=40u  l=40u
+xdc2     vdd  vss  cap_cmim  w=40u  l=40u
+xdc3     vdd  vss  cap_cmim  w=40u  l=40u
 .ends channel
-
-* ---------------------------------------------------------------------------
-* Channel without charge amplifier
-* ---------------------------------------------------------------------------
-
-* The pedestal runs take the shaper's output impedance from the shaper
-* itself, with its input held at VREF. The CSA and shaper move all four
-* samples alike, so their mismatch is left out.
-.subckt channel_quiet ibias clk2 clk16 rst_n start test_en auto_walk
-+ phase0 phase1 phase2 busy slot0 slot1 outp outn vdd vss dvdd dvss
-xbias    ibias  vref  fast  ib_csa  ib_amp  ib_buf  vdd  vss  bias
-xshaper  vref  sh_out  vref  vss  shaper
-xback    sh_out  vref  ib_amp  ib_buf  tp  tp_b  fast  fast_b  clk2  clk16  rst_n  start
-+        test_en  auto_walk  phase0  phase1  phase2  busy  slot0  slot1
-+        outp  outn  vdd  vss  dvdd  dvss  backend
-* the CSA's share of the bias
-rcsa     ib_csa  vdd  230k
-cwsh     sh_out  vss  20f
-cwref    vref    vss  100f
-.ends channel_quiet
 
 * ---------------------------------------------------------------------------
 * Amplifier, hold cells, buffer and their control
@@ -145,16 +134,17 @@ aseq     [clk2 clk16 rst_n start test_en auto_walk phase2 phase1 phase0]
 +        [d_fast busy slot1 slot0 d_trk3 d_trk2 d_trk1 d_trk0 d_trkr
 +        d_rd3 d_rd2 d_rd1 d_rd0 d_rdr d_rst d_tp]  sequencer_image
 aout     [d_trk3 d_trk2 d_trk1 d_trk0 d_trkr d_rd3 d_rd2 d_rd1 d_rd0 d_rdr
-+        d_tp d_fast]
++        d_tp]
 +        [q_trk3 q_trk2 q_trk1 q_trk0 q_trkr q_rd3 q_rd2 q_rd1 q_rd0 q_rdr
-+        q_tp q_fast]  sequencer_out
-arst     [d_rst] [q_rst]  sequencer_rst
++        q_tp]  sequencer_out
+arst     [d_rst d_fast] [q_rst q_fast]  sequencer_reset
 
-* Before the first reset the logic's outputs are unknown, and the operating
-* point is taken there. They then stand at the idle state, every switch
-* open but the bus reset, so that no node of the bank floats but the cells.
-.model sequencer_out  dac_bridge(out_low=0 out_high={dvdd} out_undef=0 t_rise=1n t_fall=1n)
-.model sequencer_rst  dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd} t_rise=1n t_fall=1n)
+* Before the logic's first event its outputs are unknown. They stand at the
+* state that RST_N low gives, every switch open but the bus reset and the
+* filter shorts, so that a run starting from a power-up with RST_N low sees
+* no step at its start.
+.model sequencer_out    dac_bridge(out_low=0 out_high={dvdd} out_undef=0 t_rise=1n t_fall=1n)
+.model sequencer_reset  dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd} t_rise=1n t_fall=1n)
 
 * output buffers
 xo0      trk3   q_trk3   dvdd  dvss  sg13g2_buf_1

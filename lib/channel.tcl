@@ -6,12 +6,19 @@ package require Tcl 8.6
 package require lull::sim
 
 namespace eval lull::channel {
-    # CLK2 edge E0, at which START is taken, and the clock periods. The
-    # sequencer locks to CLK2 in the first CLK2 period after reset, so the
-    # edge at 0.5 us is its first and START is taken at 1 us.
-    variable first  1.0e-6
-    variable period 500e-9
-    variable tick   62.5e-9
+    # Reset release, the first CLK2 rising edge and E0, at which START is
+    # taken. The sequencer locks to the first CLK2 edge after reset, and only
+    # if it has seen CLK2 low on a CLK16 falling edge before, so reset ends
+    # before the CLK16 falling edge at 31 ns and START is taken one CLK2
+    # period after the edge at 125 ns.
+    variable release 20e-9
+    variable lead    125e-9
+    variable first   625e-9
+    variable period  500e-9
+    variable tick    62.5e-9
+    # length and ramp of the power-up that every acquisition starts from
+    variable settle  100e-6
+    variable ramp    2e-6
     # injection capacitor of the CSA
     variable cinj   10e-15
     # upper test-pulse level
@@ -67,13 +74,12 @@ proc lull::channel::stop_time {} {
 #   top      channel or channel_quiet
 #   save     extra nodes to keep
 #   held     the levels left on the four hold cells by the last acquisition
-#   analysis tran, or op for the idle levels alone
 proc lull::channel::body {args} {
     variable cinj
     variable vtph
     variable width
     set options [dict merge {charge 0 phase 3 test 0 ripple 0 delay 0 top channel save {}
-                             held {} analysis tran} $args]
+                             held {}} $args]
     dict with options {}
 
     set lines {}
@@ -112,26 +118,20 @@ proc lull::channel::body {args} {
     lappend lines "coutn  outn  0  1p"
 
     lappend lines "* The open hold cells float at DC. 1 TOhm to ground from every node"
-    lappend lines "* gives them an operating point and 2 uV of droop in 2 us."
+    lappend lines "* gives them a path and 2 uV of droop in 2 us."
     lappend lines ".option rshunt=1e12"
-    foreach {node level} [settled $top] {
+
+    # The run starts from the settled power-up. Every node is held at its
+    # level there while the operating point is found, so the point can't
+    # wander off, and is then let go. The cells start from the level that the
+    # last acquisition left on them, the idle baseline unless told, and the
+    # reference cell from VREF.
+    set state [settled $top]
+    dict for {node level} $state {
         if {![string match *xbank.h* $node]} {
-            lappend lines [format ".nodeset v(%s)=%.6g" $node $level]
+            lappend lines [format ".ic v(%s)=%.9g" $node $level]
         }
     }
-
-    if {$analysis eq "op"} {
-        lappend lines ".control"
-        lappend lines "op"
-        lappend lines "let idle_amp = v(xdut.xback.amp_out)"
-        lappend lines "let idle_vref = v(xdut.vref)"
-        lappend lines "print idle_amp idle_vref"
-        lappend lines ".endc"
-        return [join $lines \n]
-    }
-
-    # Every cell starts from the level that the last acquisition left on it,
-    # the idle baseline unless told, and the reference cell from VREF.
     lassign [idle $top] baseline reference
     if {$held eq ""} {
         set held [lrepeat 4 $baseline]
@@ -186,20 +186,25 @@ proc lull::channel::ripple_wave {level delay} {
 proc lull::channel::controls {path test phase} {
     variable period
     variable tick
+    variable release
+    variable lead
+    variable first
     set stop [expr {round([stop_time] * 1e12)}]
     set half [expr {round($tick * 0.5e12)}]
     set slow [expr {round($period * 1e12)}]
     set fast [expr {round($tick * 1e12)}]
+    set e0 [expr {round($first * 1e12)}]
 
     # events as time, signal, level
     set events {}
     for {set t 0} {$t < $stop} {incr t $fast} {
         lappend events [list [expr {$t + 500}] clk16 1] [list [expr {$t + $half + 500}] clk16 0]
     }
-    for {set t 0} {$t < $stop} {incr t $slow} {
+    for {set t [expr {round($lead * 1e12)}]} {$t < $stop} {incr t $slow} {
         lappend events [list [expr {$t + 500}] clk2 1] [list [expr {$t + $slow / 2 + 500}] clk2 0]
     }
-    lappend events {100500 rst 1} {800500 start 1} {1200500 start 0}
+    lappend events [list [expr {round($release * 1e12) + 500}] rst 1]
+    lappend events [list [expr {$e0 - 225000 + 500}] start 1] [list [expr {$e0 + 175000 + 500}] start 0]
 
     set state [dict create clk2 0 clk16 0 rst 0 start 0 test $test auto 0 \
         ph2 [expr {($phase >> 2) & 1}] ph1 [expr {($phase >> 1) & 1}] ph0 [expr {$phase & 1}]]
@@ -239,12 +244,15 @@ proc lull::channel::acquire {name args} {
     return [dict create samples $samples amplifier $amplifier power $power]
 }
 
-# Node voltages of a top level held idle after a power-up, found once a
-# bench. They guide every operating point of the bench (.nodeset), which
-# ngspice did not find unaided for the whole channel at fast_hot. The point
-# found is still the circuit's own, and only the cells are set (.ic).
+# Node voltages of a top level after a power-up with RST_N low and no clock,
+# found once a bench. The ramp is short and the run is 100 us long, ten
+# times the slowest time constant of the Rf line, and every acquisition
+# starts from its last point, which ngspice writes as .ic lines.
 proc lull::channel::settled {top} {
     variable state
+    variable settle
+    variable ramp
+    variable vtph
     if {[info exists state($top)]} {
         return $state($top)
     }
@@ -254,14 +262,13 @@ proc lull::channel::settled {top} {
     close $handle
 
     set lines {}
-    lappend lines "vvdd     vdd  0  pwl(0 0 10u \{vdd\})"
-    lappend lines "vdvdd    dvdd  0  pwl(0 0 10u \{dvdd\})"
-    lappend lines "iibias   0  ibias  pwl(0 0 10u 10u)"
+    lappend lines "vvdd     vdd  0  pwl(0 0 $ramp \{vdd\})"
+    lappend lines "vdvdd    dvdd  0  pwl(0 0 $ramp \{dvdd\})"
+    lappend lines "iibias   0  ibias  pwl(0 0 $ramp 10u)"
     lappend lines "asource  \[clk2 clk16 rst start test auto ph2 ph1 ph0\]  controls"
     lappend lines {.model controls d_source(input_file="controls_idle.txt")}
     if {$top eq "channel"} {
-        variable vtph
-        lappend lines "vtph     vtph  0  pwl(0 0 10u $vtph)"
+        lappend lines "vtph     vtph  0  pwl(0 0 $ramp $vtph)"
         lappend lines "xsensor  in  0  sensor"
         lappend lines "xdut  in vtph vtph ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
         lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel"
@@ -273,25 +280,26 @@ proc lull::channel::settled {top} {
     lappend lines "coutn  outn  0  1p"
     lappend lines ".option rshunt=1e12"
     lappend lines ".control"
-    lappend lines "tran 200n 20u 19.8u uic"
-    lappend lines "set filetype=ascii"
-    lappend lines "write settled_$top.raw"
+    lappend lines "save outp"
+    lappend lines [format "tran %g %g %g %g uic" $ramp $settle [expr {$settle - $ramp}] $ramp]
+    lappend lines "wrnodev settled_$top.ic"
     lappend lines ".endc"
     lull::sim::run settled_$top [lull::sim::deck "power-up of $top" [join $lines \n]]
-    set state($top) [lull::sim::last_point [file join $dir settled_$top.raw]]
+    set state($top) [lull::sim::node_levels [file join $dir settled_$top.ic]]
     return $state($top)
 }
 
-# Idle amplifier output and VREF of a top level, from its operating point,
-# found once a bench.
+# Idle amplifier output and VREF of a top level, from its power-up.
 proc lull::channel::idle {top} {
-    variable levels
-    if {![info exists levels($top)]} {
-        set text [lull::sim::deck "idle levels of $top" [body top $top analysis op]]
-        set found [lull::sim::values [lull::sim::run idle_$top $text]]
-        set levels($top) [lull::sim::pick $found {idle_amp idle_vref}]
+    set state [settled $top]
+    set levels {}
+    foreach node {xdut.xback.amp_out xdut.vref} {
+        if {![dict exists $state $node]} {
+            error "the power-up of $top has no level for $node"
+        }
+        lappend levels [dict get $state $node]
     }
-    return $levels($top)
+    return $levels
 }
 
 # ---------------------------------------------------------------------------

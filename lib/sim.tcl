@@ -8,6 +8,7 @@ namespace eval lull::sim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable ngspice ngspice
     variable runs {}
+    variable reruns 0
 }
 
 # ---------------------------------------------------------------------------
@@ -55,6 +56,7 @@ proc lull::sim::deck {title body} {
     lappend lines ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lappend lines ".include $root/cells/channel.spice"
     lappend lines ".include $root/bench/sensor.spice"
+    lappend lines ".include $root/bench/quiet.spice"
     lappend lines {.model sequencer_image d_cosim(simulation="ivlng" sim_args=["./sequencer.vvp"] delay=1n)}
     lappend lines $body ".end"
     return [join $lines \n]
@@ -63,9 +65,10 @@ proc lull::sim::deck {title body} {
 # Runs one deck in the run folder and returns its log. ngspice goes on after
 # many faults with a message only, so the log is searched for them. A run
 # that stops on a time step too small is run once more with a maximum step
-# of 2 ns, which gave the same samples within 0.1 mV where both ran. A
-# second fault fails the bench.
+# of 2 ns and counted, and every bench prints that count as a figure that
+# must stay 0. A second fault fails the bench.
 proc lull::sim::run {name text} {
+    variable reruns
     if {[catch {attempt $name $text} log options]} {
         if {![string match "*imestep too small*" $log]} {
             return -options $options $log
@@ -74,6 +77,7 @@ proc lull::sim::run {name text} {
         if {$finer eq $text} {
             return -options $options $log
         }
+        incr reruns
         set log [attempt ${name}_fine $finer]
     }
     return $log
@@ -156,41 +160,29 @@ proc lull::sim::faults {log} {
     return ""
 }
 
-# Voltages at the last point of an ASCII raw file, as a dict of node name
-# and value. Branch currents and inner nodes of compiled models are left out.
-proc lull::sim::last_point {path} {
+# Node voltages written by ngspice's wrnodev, as a dict of node name and
+# value. Comment lines are passed over, and any other line that is not an
+# .ic of one node voltage makes the file worthless.
+proc lull::sim::node_levels {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $text -> count]
-            || ![regexp -line {^No\. Points:\s*(\d+)\s*$} $text -> points]
-            || ![regexp {\nVariables:\n(.*?)\nValues:\n(.*)$} $text -> header body]} {
-        error "$path is not an ASCII raw file"
-    }
-    set names {}
-    set kinds {}
-    foreach line [split [string trim $header \n] \n] {
-        if {[llength $line] < 3} {
-            error "$path has a garbled variable line: $line"
-        }
-        lappend names [lindex $line 1]
-        lappend kinds [lindex $line 2]
-    }
-    set numbers [regexp -all -inline {\S+} $body]
-    if {[llength $names] != $count || $points < 1
-            || [llength $numbers] != $points * ($count + 1)} {
-        error "$path holds [llength $numbers] numbers, not $points points of $count variables"
-    }
-    set last [lrange $numbers end-[expr {$count - 1}] end]
     set found [dict create]
-    foreach name $names kind $kinds value $last {
-        if {![finite $value]} {
-            error "$path has a value that is not a number: $value"
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
         }
-        if {$kind eq "voltage" && ![string match *#* $name]} {
-            regexp {^v\((.*)\)$} $name -> name
-            dict set found $name $value
+        if {![regexp {^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$} $line -> node value]
+                || ![finite $value]} {
+            error "$path line $number is not a node voltage: $line"
         }
+        dict set found $node $value
+    }
+    if {[dict size $found] == 0} {
+        error "$path holds no node voltage"
     }
     return $found
 }
@@ -203,6 +195,13 @@ proc lull::sim::longest {} {
         set worst [expr {max($worst, $seconds)}]
     }
     return $worst
+}
+
+# The bench's own figures of its runs: the longest run and the reruns.
+proc lull::sim::summary {} {
+    variable reruns
+    figure longest_run_s [longest]
+    figure reruns $reruns
 }
 
 # ---------------------------------------------------------------------------

@@ -75,8 +75,8 @@ test faults-after-shim {a fault after the shim's message is still found} -body {
 } -result {Error: no such vector out}
 
 test fine-steps {the transient gets a 2 ns maximum step, other lines kept} -body {
-    lull::sim::fine_steps "save out\ntran 10n 5e-06\ntran 200n 20u 19.8u uic\nprint out"
-} -result "save out\ntran 10n 5e-06 0 2n\ntran 200n 20u 19.8u 2n uic\nprint out"
+    lull::sim::fine_steps "save out\ntran 10n 5e-06\ntran 2e-06 0.0001 9.8e-05 2e-06 uic\nprint out"
+} -result "save out\ntran 10n 5e-06 0 2n\ntran 2e-06 0.0001 9.8e-05 2e-06 uic\nprint out"
 
 test setting-missing {a bench run outside signoff fails} -setup {
     set saved [array get ::env SIGNOFF_HEADER]
@@ -88,26 +88,30 @@ test setting-missing {a bench run outside signoff fails} -setup {
 } -returnCodes error -match glob -result {SIGNOFF_HEADER is not set*}
 
 # ---------------------------------------------------------------------------
-# Raw files
+# Settled node voltages
 # ---------------------------------------------------------------------------
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
-test raw-last {the last point's voltages, signs kept, currents left out} -body {
-    lull::sim::last_point [file join $cases two_points_raw.txt]
-} -result {a -1.250000000000000e-01 xdut.xcore.fold 2.500000000000000e+00}
+test levels-known {every node voltage is read with its sign and exponent} -body {
+    lull::sim::node_levels [file join $cases settled_ic.txt]
+} -result {vdd 3.3 xdut.xback.amp_out 0.985663 xdut.vref -1.25e-1 xdut.xback.xbank.h0 8.91134e-02}
 
-test raw-cut {a raw file cut short fails} -body {
-    lull::sim::last_point [file join $cases cut_short_raw.txt]
-} -returnCodes error -match glob -result {*numbers, not 2 points*}
+test levels-garbled {a value that is not a number fails} -body {
+    lull::sim::node_levels [file join $cases settled_garbled.txt]
+} -returnCodes error -match glob -result {*line 3 is not a node voltage*}
 
-test raw-missing {a missing raw file fails} -body {
-    lull::sim::last_point [file join $cases no_such.raw]
+test levels-empty {a file with no node voltage fails} -body {
+    lull::sim::node_levels [file join $cases settled_empty.txt]
+} -returnCodes error -match glob -result {*holds no node voltage}
+
+test levels-missing {a missing file fails} -body {
+    lull::sim::node_levels [file join $cases no_such.ic]
 } -returnCodes error -match glob -result {*no such file*}
 
-test raw-text {a file that is not a raw file fails} -body {
-    lull::sim::last_point [file join $cases rc_10k_1n.txt]
-} -returnCodes error -match glob -result {*not an ASCII raw file}
+test levels-foreign {a file of another kind fails} -body {
+    lull::sim::node_levels [file join $cases rc_10k_1n.txt]
+} -returnCodes error -match glob -result {*is not a node voltage*}
 
 # ---------------------------------------------------------------------------
 # Schedule
@@ -115,7 +119,7 @@ test raw-text {a file that is not a raw file fails} -body {
 
 test schedule-samples {S0 to S3 at E1 to E4, one period apart} -body {
     lmap k {0 1 2 3} {format %.4g [expr {1e6 * [lull::channel::sample_time $k]}]}
-} -result {1.5 2 2.5 3}
+} -result {1.125 1.625 2.125 2.625}
 
 test schedule-phase {phase k lies (k + 1/2) CLK16 periods after S1} -body {
     list [format %.6g [expr {1e9 * ([lull::channel::hit_time 0] - [lull::channel::sample_time 1])}]] \

@@ -1,0 +1,23 @@
+* ---------------------------------------------------------------------------
+* quiet.spice   channel without charge amplifier, for pedestal runs
+* ---------------------------------------------------------------------------
+
+* The pedestal runs take the shaper's output impedance from the shaper
+* itself, with its input held at VREF. The CSA and shaper move all four
+* samples alike, so their mismatch is left out.
+.subckt channel_quiet ibias clk2 clk16 rst_n start test_en auto_walk
++ phase0 phase1 phase2 busy slot0 slot1 outp outn vdd vss dvdd dvss
+xbias    ibias  vref  fast  ib_csa  ib_amp  ib_buf  vdd  vss  bias
+xshaper  vref  sh_out  vref  vss  shaper
+xback    sh_out  vref  ib_amp  ib_buf  tp  tp_b  fast  fast_b  clk2  clk16  rst_n  start
++        test_en  auto_walk  phase0  phase1  phase2  busy  slot0  slot1
++        outp  outn  vdd  vss  dvdd  dvss  backend
+* the CSA's share of the bias, a stand-in for its reference diode
+rcsa     ib_csa  vdd  230k
+cwsh     sh_out  vss  20f
+cwref    vref    vss  100f
+xdc0     vdd  vss  cap_cmim  w=40u  l=40u
+xdc1     vdd  vss  cap_cmim  w=40u  l=40u
+xdc2     vdd  vss  cap_cmim  w=40u  l=40u
+xdc3     vdd  vss  cap_cmim  w=40u  l=40u
+.ends channel_quiet
