@@ -21,6 +21,7 @@ set pedestals [dict get $pedestal samples]
 # OUTP - OUTN (switch, bus sharing, buffer) is measured on the 4 fC run at
 # sample S2 and divides the gain and the buffer noise.
 set results {}
+set inputs {}
 foreach phase {0 1 2 3 4 5 6 7} {
     set run [lull::channel::acquire q4_p$phase charge 4 phase $phase]
     set samples [lmap a [dict get $run samples] b $pedestals {expr {$a - $b}}]
@@ -33,7 +34,39 @@ foreach phase {0 1 2 3 4 5 6 7} {
         -hold [list $hold $hold $hold $hold] -reference $hold \
         -buffer [expr {[dict get $spectra buffer] / $path ** 2}]]
     lappend results $enc
+    lappend inputs [list $samples $gain $path]
     lull::sim::figure enc_p${phase}_e $enc
 }
-lull::sim::figure enc_e [lull::reconstruct::worst $results]
+set worst [lull::reconstruct::worst $results]
+lull::sim::figure enc_e $worst
+
+# Breakdown at the worst phase through the same covariance and weights.
+# The squares of the parts add up to enc_e.
+lassign [lindex $inputs [lsearch -exact -real $results $worst]] samples gain path
+set groups {
+    line        {\.xcsa\.xcore\.xrf\d+\.}
+    divider     {\.xcsa\.xcore\.xrd\d+\.}
+    csa_input   {\.xcsa\.xcore\.xm1\.}
+    csa_fold    {\.xcsa\.xcore\.x(mp1|rfb|mfb|cfb)\.}
+    csa_other   {\.xcsa\.}
+    leakage     {\.xsensor\.}
+    shaper      {\.xshaper\.}
+    amplifier   {\.xamp\.}
+    vref_buffer {\.xbias\.xbuffer\.}
+    bias        {\.xbias\.}
+}
+set vectors [lull::sim::raw_vectors [dict get $spectra devices]]
+set grouped [lull::noise::group_spectra [lull::noise::device_totals $vectors] \
+    [dict get $vectors frequency] $groups]
+set parts [lull::noise::contributions $grouped -samples $samples -tau $tau \
+    -period $period -gain $gain]
+dict for {label electrons} $parts {
+    lull::sim::figure enc_${label}_e $electrons
+}
+set weights [lull::noise::weights $samples $tau $period]
+set sampled [lull::noise::matrix {0 0 0 0} -hold [list $hold $hold $hold $hold] \
+    -reference $hold -celsius $celsius]
+lull::sim::figure enc_ktc_e [lull::noise::electrons [lull::noise::variance $weights $sampled] $gain]
+set buffered [lull::noise::matrix {0 0 0 0} -buffer [expr {[dict get $spectra buffer] / $path ** 2}]]
+lull::sim::figure enc_buffer_e [lull::noise::electrons [lull::noise::variance $weights $buffered] $gain]
 lull::sim::summary

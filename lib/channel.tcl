@@ -343,10 +343,12 @@ proc lull::channel::tau {name} {
 # ---------------------------------------------------------------------------
 
 # .noise of the signal path to the amplifier output, written to a spectrum
-# file, and the integrated output noise of the buffer pair with its inputs
-# held (V^2). The sensor leakage is a diode, so its shot noise is in.
+# file and, device by device, to a binary raw file, and the integrated
+# output noise of the buffer pair with its inputs held (V^2). The sensor
+# leakage is a diode, so its shot noise is in.
 proc lull::channel::spectra {name} {
     set file [file join [lull::sim::folder] $name.spectrum]
+    set devices [file join [lull::sim::folder] $name.devices.raw]
     set lines {}
     lappend lines "vvdd    vdd  0  dc \{vdd\}"
     lappend lines "iibias  0  ibias  dc 10u"
@@ -364,9 +366,11 @@ proc lull::channel::spectra {name} {
     lappend lines "coutp   outp  0  1p"
     lappend lines "coutn   outn  0  1p"
     lappend lines ".control"
-    lappend lines "noise v(amp_out) iin dec 20 10 2G"
+    lappend lines "noise v(amp_out) iin dec 20 10 2G 1"
     lappend lines "setplot previous"
     lappend lines "wrdata $file onoise_spectrum"
+    lappend lines "set filetype=binary"
+    lappend lines "write $devices"
     lappend lines "noise v(outp,outn) vbp dec 20 10 2G"
     lappend lines "let buffer_total = onoise_total"
     lappend lines "print buffer_total"
@@ -374,7 +378,7 @@ proc lull::channel::spectra {name} {
     set text [lull::sim::deck "noise spectra $name" [join $lines \n]]
     set found [lull::sim::values [lull::sim::run $name $text]]
     set total [lull::sim::pick $found buffer_total]
-    return [dict create spectrum $file buffer [expr {$total ** 2}]]
+    return [dict create spectrum $file devices $devices buffer [expr {$total ** 2}]]
 }
 
 package provide lull::channel 1.0

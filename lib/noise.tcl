@@ -7,7 +7,8 @@ package require lull::reconstruct 1.0
 
 namespace eval ::lull::noise {
     namespace export read_spectrum covariance matrix weights variance \
-        electrons gain_per_electron enc
+        electrons gain_per_electron enc device_totals group_spectra \
+        contributions
 
     variable boltzmann 1.380649e-23
     variable electron  1.602176634e-19
@@ -312,6 +313,108 @@ proc ::lull::noise::enc {path args} {
     set w [weights [dict get $options -samples] [dict get $options -tau] \
         $period]
     electrons [variance $w $rows] [dict get $options -gain]
+}
+
+# ---------------------------------------------------------------------------
+# Breakdown by device
+# ---------------------------------------------------------------------------
+
+# The output noise density of each device from the vectors of a .noise run
+# with per-device summaries, keyed by device name without "onoise_". A
+# device's parts (thermal, flicker, shot and so on) are vectors whose name is
+# the device's own with a suffix, so they are left out and only totals kept.
+proc ::lull::noise::device_totals {vectors} {
+    set totals [dict create]
+    dict for {name values} $vectors {
+        if {![string match onoise_* $name] || $name eq "onoise_spectrum"} {
+            continue
+        }
+        set part 0
+        set cut [string length $name]
+        while {[set cut [string last _ $name [expr {$cut - 1}]]] > 6} {
+            if {[dict exists $vectors [string range $name 0 [expr {$cut - 1}]]]} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            dict set totals [string range $name 7 end] $values
+        }
+    }
+    if {[dict size $totals] == 0} {
+        return -code error -errorcode {LULL NOISE FORMAT} \
+            "no device noise vectors"
+    }
+    return $totals
+}
+
+# Sums the device densities in power into groups. groups is a list of label
+# and regular expression pairs, and each device joins the first group whose
+# expression matches its name, or "other". Returns a dict of label and
+# spectrum (frequency and density, as read_spectrum gives), in the order of
+# groups, with "other" last where any device fell there.
+proc ::lull::noise::group_spectra {totals frequencies groups} {
+    set count [llength $frequencies]
+    set powers [dict create]
+    foreach {label pattern} $groups {
+        dict set powers $label [lrepeat $count 0.0]
+    }
+    dict set powers other [lrepeat $count 0.0]
+    dict for {device densities} $totals {
+        if {[llength $densities] != $count} {
+            return -code error -errorcode {LULL NOISE COUNT} \
+                "$device has [llength $densities] points, not $count"
+        }
+        set label other
+        foreach {name pattern} $groups {
+            if {[regexp -- $pattern $device]} {
+                set label $name
+                break
+            }
+        }
+        set sum [lmap power [dict get $powers $label] density $densities {
+            expr {$power + $density * $density}
+        }]
+        dict set powers $label $sum
+    }
+    set result [dict create]
+    dict for {label power} $powers {
+        if {$label eq "other" && [tcl::mathfunc::max {*}$power] == 0} {
+            continue
+        }
+        dict set result $label [dict create frequency $frequencies \
+            density [lmap value $power {expr {sqrt($value)}}]]
+    }
+    return $result
+}
+
+# Electrons of each group's spectrum through the covariance and the weights
+# of the reconstruction, without kT/C and buffer terms. The squares add up
+# to the spectrum part of enc for the same samples. Options: -samples, -tau,
+# -period and -gain, as enc takes them.
+proc ::lull::noise::contributions {grouped args} {
+    set options [dict create -period 500e-9]
+    foreach {option value} $args {
+        if {$option ni {-samples -tau -period -gain}} {
+            return -code error -errorcode {LULL NOISE OPTION} \
+                "unknown option \"$option\", must be one of -samples, -tau, -period, -gain"
+        }
+        dict set options $option $value
+    }
+    foreach required {-samples -tau -gain} {
+        if {![dict exists $options $required]} {
+            return -code error -errorcode {LULL NOISE OPTION} \
+                "missing option $required"
+        }
+    }
+    set period [dict get $options -period]
+    set w [weights [dict get $options -samples] [dict get $options -tau] $period]
+    set result [dict create]
+    dict for {label spectrum} $grouped {
+        set rows [matrix [covariance $spectrum $period 4]]
+        dict set result $label [electrons [variance $w $rows] [dict get $options -gain]]
+    }
+    return $result
 }
 
 package provide lull::noise 1.0

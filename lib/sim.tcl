@@ -187,6 +187,59 @@ proc lull::sim::node_levels {path} {
     return $found
 }
 
+# Every vector of a binary raw file of real values, as a dict of name and
+# list of values, in the file's order. A name given twice keeps its first
+# vector. The header must be whole and the data must hold exactly its
+# points, or the file is refused.
+proc lull::sim::raw_vectors {path} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set mark [string first "Binary:\n" $data]
+    if {$mark < 0} {
+        error "$path is not a binary raw file"
+    }
+    set header [encoding convertfrom utf-8 [string range $data 0 [expr {$mark - 1}]]]
+    set body [string range $data [expr {$mark + 8}] end]
+    if {![regexp -line {^Flags:\s*real\s*$} $header]
+            || ![regexp -line {^No\. Variables:\s*(\d+)\s*$} $header -> count]
+            || ![regexp -line {^No\. Points:\s*(\d+)\s*$} $header -> points]
+            || ![regexp {\nVariables:\n(.*)$} $header -> table]} {
+        error "$path has no header of real vectors"
+    }
+    set names {}
+    foreach line [split [string trimright $table \n] \n] {
+        if {[llength $line] < 3 || [lindex $line 0] != [llength $names]} {
+            error "$path has a garbled variable line: $line"
+        }
+        lappend names [lindex $line 1]
+    }
+    if {[llength $names] != $count || $count < 1 || $points < 1} {
+        error "$path lists [llength $names] variables, not $count"
+    }
+    if {[string length $body] != 8 * $count * $points} {
+        error "$path holds [string length $body] bytes of data, not $points points of $count variables"
+    }
+    binary scan $body q* numbers
+    set found [dict create]
+    set index 0
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            set values {}
+            for {set point 0} {$point < $points} {incr point} {
+                set value [lindex $numbers [expr {$point * $count + $index}]]
+                if {![finite $value]} {
+                    error "$path has a value of $name that is not a number: $value"
+                }
+                lappend values $value
+            }
+            dict set found $name $values
+        }
+        incr index
+    }
+    return $found
+}
+
 # Longest single run of this bench, for the time budget.
 proc lull::sim::longest {} {
     variable runs

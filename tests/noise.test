@@ -174,5 +174,58 @@ test noise-3.8 "missing file fails" -body {
     ::lull::noise::read_spectrum [file join $scratch absent.txt]
 } -returnCodes error -match glob -result "couldn't open*"
 
+# ---------------------------------------------------------------------------
+# Breakdown by device
+# ---------------------------------------------------------------------------
+
+set vectors [dict create \
+    frequency {1.0 2.0} \
+    onoise_spectrum {5.0 5.0} \
+    onoise_r.xline.xrf0.nr1 {3.0 3.0} \
+    onoise_r.xline.xrf0.nr1_body {2.0 2.0} \
+    onoise_r.xline.xrf0.nr1_end {1.0 1.0} \
+    onoise_n.xamp.xm1.nsg13_hv_pmos {4.0 4.0} \
+    onoise_n.xamp.xm1.nsg13_hv_pmos_flicker {1.0 1.0}]
+
+test noise-4.1 "device parts are left out, totals kept" -body {
+    dict keys [::lull::noise::device_totals $vectors]
+} -result {r.xline.xrf0.nr1 n.xamp.xm1.nsg13_hv_pmos}
+
+test noise-4.2 "no device vector fails" -body {
+    ::lull::noise::device_totals {frequency {1 2} onoise_spectrum {1 1}}
+} -returnCodes error -result "no device noise vectors"
+
+test noise-4.3 "devices of a group add in power, the rest is other" -body {
+    set totals {r.x.r1 {3.0 6.0} r.x.r2 {4.0 8.0} n.y.m1 {1.0 1.0}}
+    set grouped [::lull::noise::group_spectra $totals {1.0 2.0} {line {^r\.x\.}}]
+    list [dict keys $grouped] [dict get $grouped line density] \
+        [dict get $grouped other density]
+} -result {{line other} {5.0 10.0} {1.0 1.0}}
+
+test noise-4.4 "a device with a point missing fails" -body {
+    ::lull::noise::group_spectra {r.x.r1 {3.0}} {1.0 2.0} {line {^r}}
+} -returnCodes error -match glob -result "r.x.r1 has 1 points, not 2"
+
+# Two groups of one pole each, three times apart in power, against enc of
+# their sum: the squares add up and the ratio is sqrt(3).
+test noise-4.5 "group electrons add up to the whole in quadrature" -body {
+    set whole [::lull::noise::read_spectrum [writePole whole.txt 4.0]]
+    set small [::lull::noise::read_spectrum [writePole small.txt 1.0]]
+    set large [::lull::noise::read_spectrum [writePole large.txt 3.0]]
+    set gain [::lull::noise::gain_per_electron 0.24 4.0]
+    set options [list -samples {0.0 0.0 0.0942 0.1024} -tau 530e-9 \
+        -period $period -gain $gain]
+    set parts [::lull::noise::contributions \
+        [dict create small $small large $large] {*}$options]
+    set total [::lull::noise::enc [writePole whole.txt 4.0] {*}$options]
+    set sum [expr {hypot([dict get $parts small], [dict get $parts large])}]
+    list [near $sum $total 1e-6] \
+        [near [expr {[dict get $parts large] / [dict get $parts small]}] [expr {sqrt(3.0)}] 1e-6]
+} -result {1 1}
+
+test noise-4.6 "contributions need samples" -body {
+    ::lull::noise::contributions {} -tau 530e-9 -gain 1e-5
+} -returnCodes error -result "missing option -samples"
+
 file delete -force $scratch
 cleanupTests

@@ -114,6 +114,52 @@ test levels-foreign {a file of another kind fails} -body {
 } -returnCodes error -match glob -result {*is not a node voltage*}
 
 # ---------------------------------------------------------------------------
+# Binary raw files
+# ---------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lull-sim-test-[pid]]
+file mkdir $scratch
+
+# A raw file of two real vectors at two points, as ngspice writes it, with
+# the header's counts and the data given apart so that each can be spoiled.
+proc writeRaw {name variables points numbers {names {frequency onoise_spectrum}}} {
+    global scratch
+    set lines [list "Title: * test" "Plotname: Noise Spectral Density Curves" "Flags: real"]
+    lappend lines "No. Variables: $variables" "No. Points: $points" "Variables:"
+    set index 0
+    foreach vector $names {
+        lappend lines "\t$index\t$vector\tvoltage-density"
+        incr index
+    }
+    set path [file join $scratch $name]
+    set handle [open $path wb]
+    puts -nonewline $handle "[join $lines \n]\nBinary:\n"
+    puts -nonewline $handle [binary format q* $numbers]
+    close $handle
+    return $path
+}
+
+test raw-known {vectors are read point by point with their signs} -body {
+    lull::sim::raw_vectors [writeRaw good.raw 2 2 {1.0 3.0 2.0 -4.5}]
+} -result {frequency {1.0 2.0} onoise_spectrum {3.0 -4.5}}
+
+test raw-short {data cut short fails} -body {
+    lull::sim::raw_vectors [writeRaw short.raw 2 2 {1.0 3.0 2.0}]
+} -returnCodes error -match glob -result {*24 bytes of data, not 2 points of 2 variables}
+
+test raw-count {a header that counts other variables fails} -body {
+    lull::sim::raw_vectors [writeRaw count.raw 3 2 {1.0 3.0 2.0 -4.5}]
+} -returnCodes error -match glob -result {*lists 2 variables, not 3}
+
+test raw-text {a text file fails} -body {
+    lull::sim::raw_vectors [file join $cases rc_10k_1n.txt]
+} -returnCodes error -match glob -result {*is not a binary raw file}
+
+test raw-missing {a missing raw file fails} -body {
+    lull::sim::raw_vectors [file join $scratch absent.raw]
+} -returnCodes error -match glob -result {*no such file*}
+
+# ---------------------------------------------------------------------------
 # Schedule
 # ---------------------------------------------------------------------------
 
@@ -132,4 +178,5 @@ test schedule-read {sample k is read just before the end of slot k, 4T after it 
     }
 } -result {1990 1990 1990 1990}
 
+file delete -force $scratch
 cleanupTests
