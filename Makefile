@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test demo check clean
+.PHONY: all rtl test demo check crossings ripple-sweep clean
 
 all: rtl
 
@@ -43,6 +43,28 @@ check: all test
 	echo "=== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Sweeps outside sign-off, results recorded in the design notes
+# ---------------------------------------------------------------------------
+
+# Block benches, acquire and reconstruct at the crossings of the corners,
+# with the three sign-off corners beside them
+CROSSING_BENCHES := csa_loop csa_step amp_loop vref_loop shifter powerup acquire reconstruct
+
+crossings: all
+	mkdir -p build/sweep
+	rm -f build/sweep/crossings.txt
+	for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim sweep/crossings.toml $$bench >> build/sweep/crossings.txt || exit 1; \
+	done
+	cat build/sweep/crossings.txt
+
+# The ripple row at every 5 ns step of the ripple's phase
+ripple-sweep: all
+	mkdir -p build/sweep
+	RIPPLE_SHIFTS=10 $(SIGNOFF) sim signoff/channel.toml ripple > build/sweep/ripple.txt
+	cat build/sweep/ripple.txt
 
 clean:
 	rm -rf build

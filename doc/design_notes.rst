@@ -98,6 +98,54 @@ through VREF, so the replica now feeds the VREF buffer through 2 MOhm and
 RST_N is low, so a power-up with RST_N held low is as fast as before (bench
 powerup, 29.3 us at slow_cold with and without them).
 
+1.9 Noise breakdown that did not add up
+---------------------------------------
+
+The breakdown of note 1.8 was made with an ideal CR-RC pulse's weights and
+dates from before the bias filters, and its named terms added to only
+210 e of the 244 e that the bench gave. The noise bench now runs .noise with
+a summary at every point, so that ngspice keeps each device's output
+spectrum, sums the spectra in power into groups, and passes each group
+through the same covariance and weights as the total, at the worst phase.
+The squares of the groups with the hold capacitors' kT/C and the buffer
+then add up to the bench's figure within 0.1%. The table gives the first
+result (bench noise at slow_cold and 85 C, schematic, phase 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Electrons
+   * - Rf line, 16 segments
+     - 207.1
+   * - Sensor leakage, 1 nA
+     - 74.2
+   * - Amplifier with R1 and R2
+     - 71.8
+   * - Shaper (Rd, Ri)
+     - 38.3
+   * - VREF buffer
+     - 37.1
+   * - CSA input device
+     - 33.6
+   * - CSA folding source and its filter
+     - 27.5
+   * - Other CSA devices
+     - 25.0
+   * - Output buffer
+     - 16.9
+   * - Bias block
+     - 10.6
+   * - kT/C of the hold and reference capacitors
+     - 9.8
+   * - Shield divider
+     - 3.6
+   * - Total
+     - 243.75
+
+The line is larger than the plan's 188 e, and the shaper, the VREF buffer
+and the CSA's own devices make up most of what the old breakdown missed.
+
 2 Amplifier, bias and buffer
 ============================
 
@@ -256,3 +304,52 @@ following that step at the samples. On the chip the ripple has no start. The
 ripple now stands at its mean until its first edge, and the same run changed
 no held sample by more than 0.43 mV (about 43 e). The CSA output itself still
 moves by 5 to 6 mV under the ripple, which the shaper's CR part blocks.
+
+4.8 Operating point diverged at a crossing
+------------------------------------------
+
+With ff devices and wcs resistors and capacitors at 3.6 V and 85 C, the
+operating point guided by the power-up's .nodeset went to NaN although the
+power-up itself settled, and at typical 6 of the 20 reconstruct runs stopped
+on a time step too small at node vdd and were run again. Starting from the
+power-up's last state with uic failed at the first step, because the kit's
+compiled devices have inner nodes that ngspice's wrnodev does not write, and
+they started at 0 V. Each bench now runs one power-up of 100 us with a 2 us
+ramp, RST_N low and no clock, ten times the Rf line's slowest time constant,
+and writes its node voltages with wrnodev. Every acquisition holds all of
+them with .ic while its operating point is found, so the point can't wander
+off, and lets them go at the start of the transient. The logic's bridges
+stand at the RST_N-low state before the first event, so the run starts
+without a step. VDD now carries 9.6 pF of cap_cmim decoupling in the macro.
+The acquire bench at the crossing runs (run of sweep/crossings.toml, corner
+fast_wcs_hot, schematic): 3.69 fC, 2.91 mW. Every command bench prints its
+count of reruns, and the project's rows reruns_* hold it at 0.
+
+4.9 Time points cut by the logic bridges
+----------------------------------------
+
+ngspice lowers trtol from 7 to 1 as soon as a circuit holds XSPICE devices,
+which it does here for the sequencer's bridges, and so a 5 us acquisition
+took about 4,900 time points and 40 s. The logic's events are already
+breakpoints, so the channel's configuration sets xtrtol=7. A 4 fC run at
+typical then took 2,800 points and 22 s, with samples within 0.1 mV of the
+run at trtol 1. START is also taken at 0.625 us, not 1 us, by placing the
+first CLK2 edge at 125 ns. The acquire bench at typical now takes 52 s
+against 150 s before.
+
+4.10 Parsing the settled state
+------------------------------
+
+The power-up's last point was read from a 2.8 MB ASCII raw file in Tcl,
+about 30 s of CPU in every bench and corner. ngspice's wrnodev writes the
+node voltages at the last point as .ic lines, a few kB, and the noise
+bench's device spectra are read from a binary raw file with binary scan
+(0.4 s for 1,500 vectors).
+
+4.11 Ripple phases
+------------------
+
+The ripple bench ran ten ripple phases at each corner, where the row
+defines one (an edge 3 ns before each sample). Sign-off now runs that phase
+alone, and ``make ripple-sweep`` runs all ten at every corner.
+
