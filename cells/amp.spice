@@ -57,12 +57,16 @@ xrz    nz    x     vss         rppd         w=1u   l=8u   b=0
 * Feedback divider
 * ---------------------------------------------------------------------------
 * R2 is three units of R1 in series, so the gain holds over the rppd spread.
+* R1 of 5k and R2 of 15k, half the first cut, because the divider's thermal
+* noise was the largest of the amplifier's (45 e of 72 e at slow_cold and
+* 85 C). The 2 um width keeps each unit's length and its capacitance per
+* ohm.
 
 .subckt amp_divider out fb vref vss
-xr1    fb    vref  vss         rppd         w=1u   l=38.7u b=0
-xr2a   out   n1    vss         rppd         w=1u   l=38.7u b=0
-xr2b   n1    n2    vss         rppd         w=1u   l=38.7u b=0
-xr2c   n2    fb    vss         rppd         w=1u   l=38.7u b=0
+xr1    fb    vref  vss         rppd         w=2u   l=38.7u b=0
+xr2a   out   n1    vss         rppd         w=2u   l=38.7u b=0
+xr2b   n1    n2    vss         rppd         w=2u   l=38.7u b=0
+xr2c   n2    fb    vss         rppd         w=2u   l=38.7u b=0
 .ends amp_divider
 
 * ---------------------------------------------------------------------------

@@ -145,6 +145,11 @@ result (bench noise at slow_cold and 85 C, schematic, phase 7).
 
 The line is larger than the plan's 188 e, and the shaper, the VREF buffer
 and the CSA's own devices make up most of what the old breakdown missed.
+Within the amplifier the feedback divider gave 45 e, the input pair 44 e
+and the mirror load 29 e. R1 and R2 were halved to 5 and 15 kOhm, which
+keeps the bandwidth (GBW 142 to 143 MHz, margin 74 to 78 degrees, bench
+amp_loop at the three corners) and brought the amplifier to 62.7 e and the
+bench to 239.9 e.
 
 2 Amplifier, bias and buffer
 ============================
