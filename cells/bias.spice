@@ -66,8 +66,8 @@ xm1    d1     inn    tail   tail  sg13_hv_pmos w=40u  l=0.5u ng=4
 xm2    x      inp    tail   tail  sg13_hv_pmos w=40u  l=0.5u ng=4
 
 * mirror load
-xm3    d1     d1     vss    vss   sg13_hv_nmos w=20u  l=0.5u ng=2
-xm4    x      d1     vss    vss   sg13_hv_nmos w=20u  l=0.5u ng=2
+xm3    d1     d1     vss    vss   sg13_hv_nmos w=5u   l=1u   ng=1
+xm4    x      d1     vss    vss   sg13_hv_nmos w=5u   l=1u   ng=1
 
 * output stage, 60 uA
 * The output impedance at 10 MHz goes as 1/(gm1 gm2), so the output device
