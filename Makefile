@@ -5,10 +5,13 @@
 SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 IVERILOG ?= iverilog
+MAGIC    ?= magic
+PYTHON   ?= $(PYTHON_EXE)
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test demo check clean
+.PHONY: all rtl layout drc lvs pex plot test demo check clean
 
 all: rtl
 
@@ -23,6 +26,34 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
 # ---------------------------------------------------------------------------
+# Layout of the sample-and-hold bank
+# ---------------------------------------------------------------------------
+
+# Magic stays at its prompt after an error in the script, so success is
+# judged by the GDS it writes last.
+layout: build/layout/sh_bank.gds
+
+build/layout/sh_bank.gds: layout/sh_bank.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sh_bank.tcl \
+	    < /dev/null > build/layout/sh_bank.log 2>&1
+	@test -s $@ || { tail -20 build/layout/sh_bank.log; exit 1; }
+	@grep "^sh_bank" build/layout/sh_bank.log
+
+drc: layout
+	$(SIGNOFF) run signoff/sh_bank.toml --only drc
+
+lvs: layout
+	$(SIGNOFF) run signoff/sh_bank.toml --only lvs
+
+pex: layout
+	$(SIGNOFF) extract signoff/sh_bank.toml sh_bank
+
+plot: layout
+	$(PYTHON) layout/plot_bank.py build/layout/sh_bank.gds doc/sh_bank.png
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -32,7 +63,7 @@ test:
 demo: all
 	$(SIGNOFF) sim signoff/channel.toml acquire --corner typical
 
-check: all test
+check: all test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \

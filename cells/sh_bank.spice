@@ -61,4 +61,9 @@ xmd3    vss  refbus  vss  vdd  vdd  vss  sh_gate
 * bus reset
 xrs     bus     vref  rst  rst_b  vdd  vss  sh_gate
 xrr     refbus  vref  rst  rst_b  vdd  vss  sh_gate
+
+* The drawn row of hold capacitors ends in a dummy at each side, both
+* plates on vss, so that every hold capacitor has a neighbour on both sides.
+xcd0    vss  vss  cap_cmim  w=25.8u  l=25.8u
+xcd1    vss  vss  cap_cmim  w=25.8u  l=25.8u
 .ends sh_bank
