@@ -14,8 +14,7 @@
 * in           30f    bump to CSA gate, 150 um of Metal2 with its shield
 * csa_out      20f    CSA to shaper and shield divider
 * sh_out       20f    shaper to amplifier
-* amp_out      40f    amplifier to five hold cells, 200 um
-* bus, refbus  15f    hold cells to buffer, 80 um each
+* amp_out      10f    amplifier to the bank's entry at mid-row, 50 um
 * vref         100f   bias to every block, 500 um
 * switch gate  10f    level shifter to switch, 50 um
 * outp, outn   20f    buffer to macro pins
@@ -71,9 +70,10 @@ xbank    amp_out  vref  bus  refbus
 +        rd0  rd0_b  rd1  rd1_b  rd2  rd2_b  rd3  rd3_b  rdr  rdr_b  rst  rst_b
 +        vdd  vss  sh_bank
 xbuf     bus  refbus  outp  outn  ib_buf  vdd  vss  buffer
-cwamp    amp_out  vss  40f
-cwbus    bus      vss  15f
-cwrbus   refbus   vss  15f
+* The amplifier output's run along the hold cells and both buses are the
+* drawn bank's own wiring, which comes with its extracted netlist. Only the
+* route from the amplifier to the bank's entry is estimated here.
+cwamp    amp_out  vss  10f
 cwoutp   outp     vss  20f
 cwoutn   outn     vss  20f
 

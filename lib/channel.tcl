@@ -67,13 +67,12 @@ proc lull::channel::stop_time {} {
 #   top      channel or channel_quiet
 #   save     extra nodes to keep
 #   held     the levels left on the four hold cells by the last acquisition
-#   analysis tran, or op for the idle levels alone
 proc lull::channel::body {args} {
     variable cinj
     variable vtph
     variable width
     set options [dict merge {charge 0 phase 3 test 0 ripple 0 delay 0 top channel save {}
-                             held {} analysis tran} $args]
+                             held {}} $args]
     dict with options {}
 
     set lines {}
@@ -118,16 +117,6 @@ proc lull::channel::body {args} {
         if {![string match *xbank.h* $node]} {
             lappend lines [format ".nodeset v(%s)=%.6g" $node $level]
         }
-    }
-
-    if {$analysis eq "op"} {
-        lappend lines ".control"
-        lappend lines "op"
-        lappend lines "let idle_amp = v(xdut.xback.amp_out)"
-        lappend lines "let idle_vref = v(xdut.vref)"
-        lappend lines "print idle_amp idle_vref"
-        lappend lines ".endc"
-        return [join $lines \n]
     }
 
     # Every cell starts from the level that the last acquisition left on it,
@@ -282,16 +271,18 @@ proc lull::channel::settled {top} {
     return $state($top)
 }
 
-# Idle amplifier output and VREF of a top level, from its operating point,
-# found once a bench.
+# Idle amplifier output and VREF of a top level, from the last point of its
+# power-up. An operating point leaves the open hold cells floating, and with
+# the drawn bank ngspice found none and printed the last iteration instead.
 proc lull::channel::idle {top} {
-    variable levels
-    if {![info exists levels($top)]} {
-        set text [lull::sim::deck "idle levels of $top" [body top $top analysis op]]
-        set found [lull::sim::values [lull::sim::run idle_$top $text]]
-        set levels($top) [lull::sim::pick $found {idle_amp idle_vref}]
+    set state [settled $top]
+    foreach node {xdut.xback.amp_out xdut.vref} {
+        if {![dict exists $state $node]} {
+            error "the power-up of $top has no level for $node"
+        }
+        lappend levels [dict get $state $node]
     }
-    return $levels($top)
+    return $levels
 }
 
 # ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# sim.test   ngspice log parsing and channel schedule
+# sim.test   ngspice log parsing, channel schedule and idle levels
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -127,5 +127,21 @@ test schedule-read {sample k is read just before the end of slot k, 4T after it 
         format %.4g [expr {1e9 * ([lull::channel::read_time $k] - [lull::channel::sample_time $k])}]
     }
 } -result {1990 1990 1990 1990}
+
+# ---------------------------------------------------------------------------
+# Idle levels
+# ---------------------------------------------------------------------------
+
+# power-ups already found, VREF listed ahead of the amplifier output
+set lull::channel::state(powered) {xdut.vref 0.9107 xdut.xback.amp_out 0.8974 xdut.sh_out 0.9107}
+set lull::channel::state(cut) {xdut.vref 0.9107 xdut.sh_out 0.9107}
+
+test idle-order {the amplifier output comes first, VREF second} -body {
+    lull::channel::idle powered
+} -result {0.8974 0.9107}
+
+test idle-missing {a power-up without the amplifier output is an error} -body {
+    lull::channel::idle cut
+} -returnCodes error -result {the power-up of cut has no level for xdut.xback.amp_out}
 
 cleanupTests
