@@ -199,7 +199,7 @@ connection of each cell then pulled the amplifier output and VREF down, and
 the four pedestals of one run differed by up to 4.7 mV. On the chip every
 cell holds the last acquisition, near the baseline. Each run now starts the
 cells from the idle amplifier level and the reference cell from VREF (.ic),
-found from the operating point once a bench. The recovery bench starts them
+found once a bench (note 5.5). The recovery bench starts them
 from the levels of a 10 fC hit instead.
 
 4.3 Time steps
@@ -256,3 +256,126 @@ following that step at the samples. On the chip the ripple has no start. The
 ripple now stands at its mean until its first edge, and the same run changed
 no held sample by more than 0.43 mV (about 43 e). The CSA output itself still
 moves by 5 to 6 mV under the ripple, which the shaper's CR part blocks.
+
+5 Layout of the bank
+====================
+
+5.1 PMOS placed by its n-well
+-----------------------------
+
+The first DRC run gave 40 Metal2 spacing errors (M2.b) at the PMOS gate
+pads. The script placed every device by the poly end on the side without a
+gate contact, but a PMOS cell ends in its n-well, 0.62 um beyond the
+diffusion, so each PMOS sat 0.44 um high against its straps. PMOS cells are
+now placed by the n-well edge.
+
+5.2 Unequal bus capacitance
+---------------------------
+
+With the Metal4 tracks in the order amp, vss, vref, bus, refbus, hold, the
+extraction gave 34.3 fF on the bus and 31.7 fF on the reference bus, because
+each had a different neighbour on its outer side. The tracks are now in the
+order amp, vref, bus, refbus, vss, hold, and VREF and the ground track run
+the full length of the buses, so each bus has one AC ground and the other
+bus as neighbours. Both now carry 39.5 fF within 0.3 fF.
+
+5.3 Pedestal drift over the readout slots
+-----------------------------------------
+
+The reference cell is read in each of the four slots and the cells once
+each. At every read the multiplexer closes onto a bus just reset to VREF and
+opens again, and the channel charge and the clock feedthrough of that switch
+leave the reference cell a little lower or higher each time. The pedestal
+against the reference then changes linearly from slot to slot. On the bank
+alone (bench bank_pedestal) the schematic with 0, 15, 36 and 72 fF on each
+bus gave a spread of 89, 178, 287 and 401 uV at 1.2 V and typical, so the
+drift grows with the bus capacitance. The drawn clock feedthrough moves it
+too. Under the same conditions the first layout, with the RD lines ending at
+the NMOS gates, gave 308 uV. With every clock line run from the lower edge
+to the top gate jog, across the hold track, it gave 151 uV, with the RD and
+RD_B lines swapped 584 uV, and with the tracks at a 2 um pitch, which cut
+the bus capacitance to 28.6 fF, 268 uV. The layout keeps the 1 um track
+pitch and the full-length clock lines. The drift comes from reading one
+reference four times and is left as the schematic has it.
+
+5.4 Crosstalk between neighbouring hold capacitors
+--------------------------------------------------
+
+At a pitch of 28.5 um the top plates of neighbouring capacitors coupled by
+1.2 fF. A cell that starts to track steps from its old held level to the
+amplifier output, and 0.12% of that step reached the held sample beside it.
+In the pedestal bench, whose cells started 0.87 V below the baseline (note
+5.5), cells 0 and 2 read 1 mV higher than cells 1 and 3. A grounded
+TopMetal1 strip now stands between every two capacitors, at a pitch of
+31 um, and the extraction finds no coupling left between hold nodes.
+
+5.5 Idle levels with the drawn bank
+-----------------------------------
+
+The idle levels were taken from an operating point of the channel without a
+clock. With the extracted bank ngspice found none, after gmin and source
+stepping, and printed the last iteration, 0.03 V for the amplifier output
+and 0.32 V for VREF. Every cell then started 0.87 V away from its level.
+Magic puts 5.1 um2 of source area and 38.6 um of perimeter on the half-size
+NMOS dummy of each hold node and none on the PMOS dummy. The same netlist
+with that dummy's source set to its own 0.34 um2 converged, as did the
+schematic. The hold nodes float at DC, and their solution is fragile. The
+idle levels now come from the last point of the 20 us power-up that each
+bench runs already, which agrees with the schematic's operating point to
+10 uV.
+
+5.6 The drawn bank
+------------------
+
+The bank measures 217 x 56.5 um (12 268 um2). Seven MIM capacitors of
+25.8 um square stand in one row at a pitch of 31 um: a dummy, cells 0 and 1,
+the reference, cells 2 and 3 and a dummy, with both plates of each dummy on
+vss and a grounded TopMetal1 strip between every two. Under each capacitor
+its column holds the NMOS of every switch in one row and the PMOS in a row
+above, with the diffusions of each pair strapped together in Metal2. The
+tracking switch stands between its multiplexer switch and its half-size
+dummies, and neighbouring columns are mirrors of each other. Six Metal4
+tracks run between the two rows: the amplifier output, fed at mid-row from
+the lower edge, VREF, the bus, the reference bus, ground and the local hold
+track. The bus reset switches sit at the left end, where both buses and
+VREF leave the bank, and the reference bus has the junctions of three spare
+gates in the columns of cells 0 to 2, so both buses have five switch
+junctions. Every clock line comes in from the lower edge in Metal3 and
+crosses the tracks at right angles. Layout, DRC (the kit's KLayout deck),
+LVS (netgen against the schematic) and extraction (capacitance only) all
+run from `make layout`, `make drc`, `make lvs` and `make pex`.
+
+The extraction of this layout gave 229 fF of wiring capacitance in all. The
+table below lists the total wiring capacitance of the signal nets.
+
+=========  ==========
+Net        Wiring, fF
+=========  ==========
+amp        25.7
+vref       32.6
+bus        39.7
+refbus     39.4
+h0 to h2   16.9 to 17.0
+h3         16.3
+hr         17.0
+=========  ==========
+
+The bank's own row (bench bank_pedestal, the four pedestals against the
+reference with both inputs at 0.8 V behind 200 Ohm and 1 ns edges) gives a
+spread of 88 uV at typical, 107 uV at slow_cold and 59 uV at fast_hot, on
+the extracted bank, from `signoff run signoff/sh_bank.toml`. On the whole
+channel the pedestal bench at typical without mismatch (`signoff sim
+signoff/channel.toml pedestal --corner typical --samples 0`) gives
+pedestals of -13.03, -13.32, -13.60 and -13.86 mV and a spread of 0.36 mV on
+the extracted bank, against -13.76, -14.10, -14.42 and -14.70 mV and
+0.41 mV on the schematic with the former estimated loads of 40 fF on the
+amplifier output and 15 fF on each bus. With its 20 mismatch samples the
+same bench gives spreads from 0.11 to 0.64 mV on the extracted bank, against
+the specification's 2 mV.
+
+The acquire bench at typical on the extracted bank reconstructs 3.86 fC from
+a 4 fC hit, where the last whole run on the schematic gave 4.00 fC. Each bus
+now carries 39.7 fF of wiring against the 15 fF estimated before, so a held
+sample loses more to the bus it is shared with. The recovery bench at
+typical gives 0.017% on the extracted bank.
+

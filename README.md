@@ -23,9 +23,10 @@ VTPH/VTPL switch ◄── level shifters ◄── sequencer (1.2 V) ◄── 
 The table below gives the figure of each row of the specification at the
 typical corner and the worst over the three corners (typical; slow_cold at
 3.0 V and -20 C; fast_hot at 3.6 V and 85 C). Every figure is from the
-schematic of every block, the sample-and-hold bank included, since the bank
-is not drawn yet. They come from one run of `signoff run
-signoff/channel.toml` on this revision of the blocks. The noise figure is an
+schematic of every block, the sample-and-hold bank included, from one run of
+`signoff run signoff/channel.toml` made before the bank was drawn. The
+channel now simulates the extracted bank, and the bank's own figures are in
+the design notes (section 5). The noise figure is an
 estimate from .noise and kT/C, as the specification asks, at slow_cold and
 85 C. Rows still missed and parts not built stand in signoff/pending.
 
@@ -55,7 +56,8 @@ and 391 ns at fast_hot.
 ## Use
 
 The channel needs these tools: ngspice 45 with d_cosim, Icarus Verilog 13,
-Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+Tcl 8.6 with tcllib, Magic 8.3, KLayout with its Python module (for the
+layout's picture), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command installed on this machine, which judges every row. Only a
 run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line
 of SIGNOFF OPEN means that every check that failed stands in signoff/pending.
@@ -67,9 +69,12 @@ apt-get update && apt-get install -y tcl tcllib make
 make check
 ```
 
-The second builds the sequencer's image, runs the Tcl tests (`make test`)
-and `signoff run` on every configuration in signoff/, and prints
-signoff/pending. `make demo` runs one 4 fC acquisition at the typical corner
+The second builds the sequencer's image and the bank's layout, runs the Tcl
+tests (`make test`) and `signoff run` on every configuration in signoff/,
+and prints signoff/pending. `make layout` draws the bank into
+build/layout/sh_bank.gds, `make drc`, `make lvs` and `make pex` run the
+sign-off command's own checks on it, and `make plot` redraws
+doc/sh_bank.png. `make demo` runs one 4 fC acquisition at the typical corner
 and prints the four samples, the amplitude and the time.
 
 ## Layout of the repository
@@ -77,6 +82,7 @@ and prints the four samples, the amplitude and the time.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level channel.spice |
+| layout/ | the Magic script that draws the bank, and its picture's script |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | bench/ | ngspice decks and Tcl command benches |
 | lib/ | reconstruction, noise estimate and bench library (Tcl) |
