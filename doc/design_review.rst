@@ -147,3 +147,75 @@ Each was checked with the shortest simulation that shows it.
        reconstruct, pedestal and ripple benches then simulate the extracted
        netlist. Until then those rows stand open.
      - signoff/pending (the bank is not drawn yet)
+
+5 Review of the first cut
+=========================
+
+The first cut was read as a design review, from its netlists, the waveforms
+of a 4 fC acquisition at typical, a clean-clone CI run and runs at the
+specification's crossings, and the revised plan was read again in one pass.
+The findings below were checked against the simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With ff devices and wcs resistors and capacitors at 3.6 V and 85 C
+       the whole channel's operating point went to NaN after a good
+       power-up, and at typical 6 of 20 reconstruct runs stalled at node
+       vdd and were run again.
+     - serious
+     - Every bench starts its runs from a 100 us power-up whose node
+       voltages hold the operating point (.ic), VDD carries 9.6 pF of
+       decoupling in the macro, and every stalled run is counted.
+     - the project's rows reruns_* (0 at every corner), and the acquire
+       bench at the crossing (make crossings)
+   * - C2
+     - fast_hot gave 19.2 ns rms of arrival-time error against 20 ns,
+       every phase late, because the pole-zero network did not follow the
+       CSA's decay over the corners and the chain started 6 ns late.
+     - serious
+     - PZ_FIX
+     - PZ_COVER
+   * - C3
+     - The noise breakdown added to 210 e of the bench's 244 e, so no
+       repair could be chosen.
+     - serious
+     - A breakdown by device group through the same covariance and weights,
+       which adds up to the bench's figure, then cuts in noise density.
+     - bench noise (figures enc_*_e), tests noise-4.1 to noise-4.6
+   * - C4
+     - Halving the amplifier's bandwidth to cut its noise would add about
+       5 ns to every phase and break the arrival-time row at fast_hot.
+     - serious
+     - The amplifier's divider was halved instead, which keeps its
+       bandwidth and cuts its noise density.
+     - benches amp_loop and noise, row arrival_time
+   * - C5
+     - The start-up bench took its final level from the end of its own run,
+       so a tail of the Rf line's 9 to 11 us time constant would pass, and
+       shorting Cf alone left the line's charge.
+     - serious
+     - STARTUP_FIX
+     - STARTUP_COVER
+   * - C6
+     - One CI run took 160 CPU-minutes, about 80 minutes on 2 cores before
+       the bank, the model and the flow.
+     - serious
+     - xtrtol kept at 7, START taken 0.375 us earlier, the settled state
+       read from wrnodev's few kB, and the ripple row at its own phase in
+       CI with the sweep as a make target.
+     - .ci/run prints its CPU time, each bench its longest run
+   * - C7
+     - The peaking time was under 400 ns at fast_hot, three benches never ran
+       in sign-off, two definitions of tau disagreed by 6%, and a bench
+       stand-in sat in cells/channel.spice.
+     - minor
+     - MINOR_FIX
+     - MINOR_COVER
