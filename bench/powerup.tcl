@@ -1,0 +1,102 @@
+# ---------------------------------------------------------------------------
+# powerup.tcl   start-up of the whole channel from a supply ramp
+# ---------------------------------------------------------------------------
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require lull::sim
+package require lull::settle
+
+set ramp      10e-6
+set stop      70e-6
+set tolerance 2e-3
+set waves     powerup_waves.txt
+
+# OUTP - OUTN stands at 0 while the channel is idle, with both buses reset
+# to VREF, so the output baseline is judged on the amplifier and CSA
+# outputs as well as on the pins.
+set nodes {
+    out  {v(outp) - v(outn)}
+    amp  {v(xdut.xback.amp_out)}
+    csa  {v(xdut.csa_out)}
+}
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+# Each source carries its final level as its DC value, which the operating
+# point takes, and the ramp as its transient.
+set lines {}
+lappend lines "* supplies and bias, ramped together"
+lappend lines "vvdd     vdd    0      dc \{vdd\}  pwl(0 0 $ramp \{vdd\})"
+lappend lines "vdvdd    dvdd   0      dc \{dvdd\} pwl(0 0 $ramp \{dvdd\})"
+lappend lines "iibias   0      ibias  dc 10u     pwl(0 0 $ramp 10u)"
+lappend lines "vtph     vtph   0      dc 1.2     pwl(0 0 $ramp 1.2)"
+
+# No clock edge reaches the channel. RST_N is held low over the ramp and
+# released at its end.
+lappend lines "* controls"
+lappend lines "vlow     low    0      dc 0"
+lappend lines [format "vrst     rst_a  0      dc \{dvdd\} pwl(0 0 %g 0 %g \{dvdd\})" $ramp [expr {$ramp + 1e-9}]]
+lappend lines "alow     \[low low low low low low low low rst_a\]"
+lappend lines "+        \[clk2 clk16 start test auto ph0 ph1 ph2 rst\]  to_logic"
+lappend lines ".model to_logic adc_bridge(in_low=\{dvdd/2\} in_high=\{dvdd/2\})"
+
+lappend lines "* channel"
+lappend lines "xsensor  in  0  sensor"
+lappend lines "xdut     in vtph vtph ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
+lappend lines "+        busy slot0 slot1 outp outn vdd 0 dvdd 0 channel"
+lappend lines "coutp    outp  0  1p"
+lappend lines "coutn    outn  0  1p"
+lappend lines ".option rshunt=1e12"
+
+lappend lines ".control"
+lappend lines "save outp outn xdut.xback.amp_out xdut.csa_out"
+lappend lines [format "tran 20n %g" $stop]
+foreach {name expression} $nodes {
+    lappend lines "let $name = $expression"
+}
+lappend lines "set wr_singlescale"
+lappend lines "set wr_vecnames"
+lappend lines "wrdata $waves [dict keys $nodes]"
+
+# The operating point comes after the transient. Taken before it, it kept
+# the logic of the transient from ever seeing RST_N low.
+lappend lines "op"
+foreach name {amp csa} {
+    lappend lines "let final_$name = [dict get $nodes $name]"
+    lappend lines "print final_$name"
+}
+lappend lines ".endc"
+
+# ---------------------------------------------------------------------------
+# Run and settling
+# ---------------------------------------------------------------------------
+
+set text [lull::sim::deck "power-up of the channel" [join $lines \n]]
+set found [lull::sim::values [lull::sim::run powerup $text]]
+set names [dict keys $nodes]
+set data [lull::settle::read_waves [file join [lull::sim::folder] $waves] $names]
+
+# The operating point is the idle channel at the final supply with RST_N
+# high, but the logic is not evaluated there and every output of the
+# sequencer stands low, the bus reset included, so both buses float. The
+# final level of OUTP - OUTN is therefore its last point. It is the
+# difference of two followers that read VREF through matched switches, and
+# neither the Rf line nor VREF's own drift reaches it.
+set finals [lull::sim::pick $found {final_amp final_csa}]
+set finals [linsert $finals 0 [lindex [dict get $data out] end]]
+set times [dict create]
+foreach name $names final $finals {
+    dict set times $name [lull::settle::settling_time \
+        [dict get $data time] [dict get $data $name] $final $tolerance $ramp]
+}
+lassign [lull::settle::latest $times] slowest settle
+
+foreach name $names final $finals {
+    lull::sim::figure final_${name}_mv [expr {1e3 * $final}]
+    lull::sim::figure ${name}_us [expr {1e6 * [dict get $times $name]}]
+}
+puts "slowest node: $slowest"
+lull::sim::figure settle_us [expr {1e6 * $settle}]
+lull::sim::figure longest_run_s [lull::sim::longest]
