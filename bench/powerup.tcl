@@ -10,6 +10,7 @@ set ramp      10e-6
 set stop      70e-6
 set tolerance 2e-3
 set waves     powerup_waves.txt
+set raw       powerup.raw
 
 # OUTP - OUTN stands at 0 while the channel is idle, with both buses reset
 # to VREF, so the output baseline is judged on the amplifier and CSA
@@ -21,47 +22,83 @@ set nodes {
 }
 
 # ---------------------------------------------------------------------------
-# Deck
+# Circuit
 # ---------------------------------------------------------------------------
 
-# Each source carries its final level as its DC value, which the operating
+# Each supply carries its final level as its DC value, which the operating
 # point takes, and the ramp as its transient.
-set lines {}
-lappend lines "* supplies and bias, ramped together"
-lappend lines "vvdd     vdd    0      dc \{vdd\}  pwl(0 0 $ramp \{vdd\})"
-lappend lines "vdvdd    dvdd   0      dc \{dvdd\} pwl(0 0 $ramp \{dvdd\})"
-lappend lines "iibias   0      ibias  dc 10u     pwl(0 0 $ramp 10u)"
-lappend lines "vtph     vtph   0      dc 1.2     pwl(0 0 $ramp 1.2)"
+set circuit {}
+lappend circuit "* supplies and bias, ramped together"
+lappend circuit "vvdd     vdd    0      dc \{vdd\}  pwl(0 0 $ramp \{vdd\})"
+lappend circuit "vdvdd    dvdd   0      dc \{dvdd\} pwl(0 0 $ramp \{dvdd\})"
+lappend circuit "iibias   0      ibias  dc 10u     pwl(0 0 $ramp 10u)"
+lappend circuit "vtph     vtph   0      dc 1.2     pwl(0 0 $ramp 1.2)"
+
+lappend circuit "* channel"
+lappend circuit "xsensor  in  0  sensor"
+lappend circuit "xdut     in vtph vtph ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
+lappend circuit "+        busy slot0 slot1 outp outn vdd 0 dvdd 0 channel"
+lappend circuit "coutp    outp  0  1p"
+lappend circuit "coutn    outn  0  1p"
+lappend circuit ".option rshunt=1e12"
+
+# ---------------------------------------------------------------------------
+# Power-up
+# ---------------------------------------------------------------------------
 
 # No clock edge reaches the channel. RST_N is held low over the ramp and
-# released at its end.
+# released at its end. Every node is kept, so that the raw file's last point
+# can guide the operating point below. The file is deleted once that point
+# is read.
+set lines $circuit
 lappend lines "* controls"
 lappend lines "vlow     low    0      dc 0"
-lappend lines [format "vrst     rst_a  0      dc \{dvdd\} pwl(0 0 %g 0 %g \{dvdd\})" $ramp [expr {$ramp + 1e-9}]]
+lappend lines [format "vrst     rst_a  0      pwl(0 0 %g 0 %g \{dvdd\})" $ramp [expr {$ramp + 1e-9}]]
 lappend lines "alow     \[low low low low low low low low rst_a\]"
 lappend lines "+        \[clk2 clk16 start test auto ph0 ph1 ph2 rst\]  to_logic"
 lappend lines ".model to_logic adc_bridge(in_low=\{dvdd/2\} in_high=\{dvdd/2\})"
 
-lappend lines "* channel"
-lappend lines "xsensor  in  0  sensor"
-lappend lines "xdut     in vtph vtph ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
-lappend lines "+        busy slot0 slot1 outp outn vdd 0 dvdd 0 channel"
-lappend lines "coutp    outp  0  1p"
-lappend lines "coutn    outn  0  1p"
-lappend lines ".option rshunt=1e12"
-
 lappend lines ".control"
-lappend lines "save outp outn xdut.xback.amp_out xdut.csa_out"
+lappend lines "save all"
 lappend lines [format "tran 20n %g" $stop]
+lappend lines "set filetype=binary"
+lappend lines "write $raw"
 foreach {name expression} $nodes {
     lappend lines "let $name = $expression"
 }
 lappend lines "set wr_singlescale"
 lappend lines "set wr_vecnames"
 lappend lines "wrdata $waves [dict keys $nodes]"
+lappend lines ".endc"
 
-# The operating point comes after the transient. Taken before it, it kept
-# the logic of the transient from ever seeing RST_N low.
+set text [lull::sim::deck "power-up of the channel" [join $lines \n]]
+lull::sim::run powerup $text
+set names [dict keys $nodes]
+set data [lull::settle::read_waves [file join [lull::sim::folder] $waves] $names]
+set last [lull::settle::last_point [file join [lull::sim::folder] $raw]]
+file delete [file join [lull::sim::folder] $raw]
+
+# ---------------------------------------------------------------------------
+# Final levels
+# ---------------------------------------------------------------------------
+
+# The operating point of the same netlist at the final supply with RST_N
+# high, in a run of its own. ngspice found no operating point of the whole
+# channel at fast_hot unaided, so the last point of the power-up guides it
+# (.nodeset), and the point found is still the circuit's own. The controls
+# come from a digital source here, because through the analog bridge of the
+# power-up the operating point failed at fast_hot even so guided.
+set handle [open [file join [lull::sim::folder] controls_final.txt] w]
+puts $handle "0.000n 0s 0s 1s 0s 0s 0s 0s 0s 0s"
+close $handle
+set lines $circuit
+lappend lines "* controls"
+lappend lines "asource  \[clk2 clk16 rst start test auto ph2 ph1 ph0\]  controls"
+lappend lines {.model controls d_source(input_file="controls_final.txt")}
+dict for {node level} $last {
+    lappend lines [format ".nodeset v(%s)=%.6g" $node $level]
+}
+lappend lines ".control"
 lappend lines "op"
 foreach name {amp csa} {
     lappend lines "let final_$name = [dict get $nodes $name]"
@@ -69,23 +106,21 @@ foreach name {amp csa} {
 }
 lappend lines ".endc"
 
-# ---------------------------------------------------------------------------
-# Run and settling
-# ---------------------------------------------------------------------------
+set text [lull::sim::deck "final levels of the channel" [join $lines \n]]
+set found [lull::sim::values [lull::sim::run final $text]]
 
-set text [lull::sim::deck "power-up of the channel" [join $lines \n]]
-set found [lull::sim::values [lull::sim::run powerup $text]]
-set names [dict keys $nodes]
-set data [lull::settle::read_waves [file join [lull::sim::folder] $waves] $names]
-
-# The operating point is the idle channel at the final supply with RST_N
-# high, but the logic is not evaluated there and every output of the
-# sequencer stands low, the bus reset included, so both buses float. The
-# final level of OUTP - OUTN is therefore its last point. It is the
+# The logic is not evaluated at the operating point, and every output of the
+# sequencer stands low there, the bus reset included, so both buses float.
+# The final level of OUTP - OUTN is therefore its last point. It is the
 # difference of two followers that read VREF through matched switches, and
 # neither the Rf line nor VREF's own drift reaches it.
 set finals [lull::sim::pick $found {final_amp final_csa}]
 set finals [linsert $finals 0 [lindex [dict get $data out] end]]
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
 set times [dict create]
 foreach name $names final $finals {
     dict set times $name [lull::settle::settling_time \

@@ -98,5 +98,16 @@ xbuffer vrepf  vref   vref   pb    pc     vdd    vss              vref_buffer
 * follows a power-up ramp.
 xrvf    vrep   vrepf  vss                 rhigh        w=0.5u  l=676u
 xcvf    vrepf  vss                        cap_cmim     w=81.6u l=81.6u
-xmvf    vrepf  fast   vrep   vss          sg13_hv_nmos w=1u    l=0.45u ng=1
+xmvf    vrepf  late   vrep   vss          sg13_hv_nmos w=1u    l=0.45u ng=1
+
+* Slow release of the filter short. The replica still lags the end of a
+* supply ramp by about 5 mV, which the filter would then hold for 20 us, so
+* the short opens about 0.5 us after RST_N rises. late rises at once with
+* reset and falls through 2.5 MOhm into 0.3 pF.
+xmfn    fast_n fast   vss    vss          sg13_hv_nmos w=0.5u  l=0.45u ng=1
+xmfp    fast_n fast   vdd    vdd          sg13_hv_pmos w=1u    l=0.45u ng=1
+xmltp   late   fast_n vdd    vdd          sg13_hv_pmos w=1u    l=0.45u ng=1
+xmltn   nlate  fast_n vss    vss          sg13_hv_nmos w=0.5u  l=0.45u ng=1
+xrlt    late   nlate  vss                 rhigh        w=0.5u  l=920u
+xclt    late   vss                        cap_cmim     w=14u   l=14u
 .ends bias

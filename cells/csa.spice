@@ -56,10 +56,11 @@ xmp1     fold   ibf    vdd    vdd    sg13_hv_pmos  w=180u  l=1u   ng=18
 * slow_cold and 85 C. The corner is near 2 kHz. The resistor's own noise
 * reaches the gate as sqrt(4kT/R)/(2 pi f C), under 3 nV/rtHz in the shaping
 * band. Its 75 us time constant is shorted while RST_N is low, so the
-* source follows the supply ramp of a power-up.
+* source follows the supply ramp of a power-up. The short opens with the
+* Cf reset, after the bias has caught up with the end of the ramp.
 xrfb     ib     ibf    vdd           rhigh         w=0.5u  l=3380u
 xcfb     ibf    vdd                  cap_cmim      w=70.7u l=70.7u
-xmfb     ibf    fast_b ib     vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1
+xmfb     ibf    late_b ib     vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1
 
 * cascode branch 25 uA
 xmp2     o1     pc     fold   vdd    sg13_hv_pmos  w=20u   l=0.5u ng=4
@@ -147,6 +148,91 @@ cw12     sh12   vss    150f
 cw13     sh13   vss    150f
 cw14     sh14   vss    150f
 cw15     sh15   vss    150f
+
+* ---------------------------------------------------------------------------
+* Reset
+* ---------------------------------------------------------------------------
+
+* While RST_N is low the input is tied to VREF, Cf is shorted and every
+* segment of the line is shorted, so the input, the output and the whole
+* line follow one potential through a supply ramp. At release the tie opens
+* first, with the fast edge of rst, and the loop takes the input to its own
+* balance point. Cf and the line are released about 0.5 us later, on the
+* fall of late. Released the other way round, the input's offset from VREF
+* would charge Cf.
+
+* fast edges for the input tie
+xmrsn    rst    fast_b vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u ng=1
+xmrsp    rst    fast_b vdd    vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1
+
+* Slow release for the Cf short and the folding-source filter. late rises
+* at once with reset and falls through 2.5 MOhm into 0.3 pF (0.75 us).
+xmltp    late   fast_b vdd    vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1
+xmltn    nlate  fast_b vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u ng=1
+xrlt     late   nlate  vss           rhigh         w=0.5u  l=920u
+xclt     late   vss                  cap_cmim      w=14u   l=14u
+
+* long devices limit the through current while late passes mid-supply
+xmlbn    late_b late   vss    vss    sg13_hv_nmos  w=0.5u  l=2u    ng=1
+xmlbp    late_b late   vdd    vdd    sg13_hv_pmos  w=1u    l=2u    ng=1
+
+* Input tie and Cf short, each a small switch at the input and 2 MOhm of
+* rhigh beyond it. Both are weak so that the loop, not the tie, sets the
+* input while both are closed, and the output then stays within the input's
+* offset from VREF. A short of low resistance left the loop ringing once
+* the tie had opened, because the input's 0.35 pF then sat behind it.
+xmtie    in     rst    ntie   vss    sg13_hv_nmos  w=0.3u  l=0.45u ng=1
+xrtie    ntie   vref   vss           rhigh         w=0.5u  l=740u
+
+* The short's gate falls slowly, so little of its channel charge is left
+* on the input.
+xmcfr    in     late   ncfr   vss    sg13_hv_nmos  w=0.3u  l=0.45u ng=1
+xrcfr    ncfr   out    vss           rhigh         w=0.5u  l=740u
+
+* Line shorts, one across each segment in that segment's own well, so that
+* its junctions follow the shield as the line does. The line then starts
+* at the input's potential with its shields on their taps, which is its
+* final state. Ties from each junction to its shield tap left the line at
+* the shield potential instead, off by the input's offset from VREF (about
+* 6 mV), and the tail took 15 to 21 us at typical. 0.3/0.45 gives about
+* 100 kOhm at 0.9 V, so the line settles within 0.3 us.
+xmls0     in     late_b f1     sh0    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls1     f1     late_b f2     sh1    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls2     f2     late_b f3     sh2    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls3     f3     late_b f4     sh3    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls4     f4     late_b f5     sh4    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls5     f5     late_b f6     sh5    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls6     f6     late_b f7     sh6    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls7     f7     late_b f8     sh7    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls8     f8     late_b f9     sh8    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls9     f9     late_b f10    sh9    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls10    f10    late_b f11    sh10   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls11    f11    late_b f12    sh11   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls12    f12    late_b f13    sh12   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls13    f13    late_b f14    sh13   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls14    f14    late_b f15    sh14   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls15    f15    late_b out    sh15   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+
+* Dummies take back the charge that the shorts' channels and gate overlaps
+* leave on the line when they open, which would otherwise return through
+* the line for tens of microseconds. Each inner junction has the charge of
+* one short, the input half of one.
+xmld0     in     late   in     sh0    sg13_hv_pmos  w=0.15u l=0.45u ng=1
+xmld1     f1     late   f1     sh1    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld2     f2     late   f2     sh2    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld3     f3     late   f3     sh3    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld4     f4     late   f4     sh4    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld5     f5     late   f5     sh5    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld6     f6     late   f6     sh6    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld7     f7     late   f7     sh7    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld8     f8     late   f8     sh8    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld9     f9     late   f9     sh9    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld10    f10    late   f10    sh10   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld11    f11    late   f11    sh11   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld12    f12    late   f12    sh12   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld13    f13    late   f13    sh13   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld14    f14    late   f14    sh14   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld15    f15    late   f15    sh15   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
 
 * ---------------------------------------------------------------------------
 * Test injection
