@@ -98,6 +98,16 @@ lappend lines {.model controls d_source(input_file="controls_final.txt")}
 dict for {node level} $last {
     lappend lines [format ".nodeset v(%s)=%.6g" $node $level]
 }
+
+# The hold cells and both buses float at this point, with only 1 TOhm
+# (rshunt) and open switches to hold them, and the operating point failed
+# on them at fast_hot even so guided. Each gets 1 GOhm to ground here. Only
+# open switches join them to the amplifier and the CSA.
+foreach node {h0 h1 h2 h3 hr} {
+    lappend lines "rfloat_$node  xdut.xback.xbank.$node  0  1g"
+}
+lappend lines "rfloat_bus    xdut.xback.bus  0  1g"
+lappend lines "rfloat_ref    xdut.xback.refbus  0  1g"
 lappend lines ".control"
 lappend lines "op"
 foreach name {amp csa} {

@@ -157,22 +157,33 @@ cw15     sh15   vss    150f
 * segment of the line is shorted, so the input, the output and the whole
 * line follow one potential through a supply ramp. At release the tie opens
 * first, with the fast edge of rst, and the loop takes the input to its own
-* balance point. Cf and the line are released about 0.5 us later, on the
+* balance point. Cf and the line are released about 0.7 us later, on the
 * fall of late. Released the other way round, the input's offset from VREF
 * would charge Cf.
 
-* fast edges for the input tie
-xmrsn    rst    fast_b vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u ng=1
-xmrsp    rst    fast_b vdd    vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1
+* Arming. arm rises through 2.5 MOhm into 0.3 pF while RST_N is low and
+* falls at once when RST_N rises, so the CSA is reset only after about
+* 0.5 us of RST_N low. A shorter pulse resets the logic alone. Reset by
+* every pulse, the CSA lost the sensor leakage's drop across Rf (50 mV at
+* 1 nA) and needed about 5 us to rebuild it.
+xmapp    narm   fast_b vdd    vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1
+xrarm    narm   arm    vss           rhigh         w=0.5u  l=920u
+xcarm    arm    vss                  cap_cmim      w=14u   l=14u
+xmapn    arm    fast_b vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u ng=1
 
-* Slow release for the Cf short and the folding-source filter. late rises
-* at once with reset and falls through 2.5 MOhm into 0.3 pF (0.75 us).
-xmltp    late   fast_b vdd    vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1
-xmltn    nlate  fast_b vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u ng=1
+* sharp edges, long devices against through current on the slow input
+xmabn    arm_b  arm    vss    vss    sg13_hv_nmos  w=0.5u  l=2u    ng=1
+xmabp    arm_b  arm    vdd    vdd    sg13_hv_pmos  w=1u    l=2u    ng=1
+xmrsn    rst    arm_b  vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u ng=1
+xmrsp    rst    arm_b  vdd    vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1
+
+* Slow release for the Cf short, the line and the folding-source filter.
+* late rises at once with rst and falls through 2.5 MOhm into 0.3 pF.
+xmltp    late   arm_b  vdd    vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1
+xmltn    nlate  arm_b  vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u ng=1
 xrlt     late   nlate  vss           rhigh         w=0.5u  l=920u
 xclt     late   vss                  cap_cmim      w=14u   l=14u
 
-* long devices limit the through current while late passes mid-supply
 xmlbn    late_b late   vss    vss    sg13_hv_nmos  w=0.5u  l=2u    ng=1
 xmlbp    late_b late   vdd    vdd    sg13_hv_pmos  w=1u    l=2u    ng=1
 
