@@ -102,12 +102,23 @@ xmvf    vrepf  late   vrep   vss          sg13_hv_nmos w=1u    l=0.45u ng=1
 
 * Slow release of the filter short. The replica still lags the end of a
 * supply ramp by about 5 mV, which the filter would then hold for 20 us, so
-* the short opens about 0.5 us after RST_N rises. late rises at once with
-* reset and falls through 2.5 MOhm into 0.3 pF.
+* the short opens 0.6 to 1.4 us after RST_N rises. As in the CSA, it closes
+* only after 0.4 to 1.1 us of RST_N low, so a short reset of the logic
+* leaves the filter alone. Each RC is 2.5 MOhm into 0.3 pF.
 xmfn    fast_n fast   vss    vss          sg13_hv_nmos w=0.5u  l=0.45u ng=1
 xmfp    fast_n fast   vdd    vdd          sg13_hv_pmos w=1u    l=0.45u ng=1
-xmltp   late   fast_n vdd    vdd          sg13_hv_pmos w=1u    l=0.45u ng=1
-xmltn   nlate  fast_n vss    vss          sg13_hv_nmos w=0.5u  l=0.45u ng=1
+
+* arming, slow rise and fast fall
+xmapp   narm   fast_n vdd    vdd          sg13_hv_pmos w=1u    l=0.45u ng=1
+xrarm   narm   arm    vss                 rhigh        w=0.5u  l=920u
+xcarm   arm    vss                        cap_cmim     w=14u   l=14u
+xmapn   arm    fast_n vss    vss          sg13_hv_nmos w=0.5u  l=0.45u ng=1
+xmabn   arm_b  arm    vss    vss          sg13_hv_nmos w=0.5u  l=2u    ng=1
+xmabp   arm_b  arm    vdd    vdd          sg13_hv_pmos w=1u    l=2u    ng=1
+
+* release, fast rise and slow fall
+xmltp   late   arm_b  vdd    vdd          sg13_hv_pmos w=1u    l=0.45u ng=1
+xmltn   nlate  arm_b  vss    vss          sg13_hv_nmos w=0.5u  l=0.45u ng=1
 xrlt    late   nlate  vss                 rhigh        w=0.5u  l=920u
 xclt    late   vss                        cap_cmim     w=14u   l=14u
 .ends bias

@@ -157,13 +157,13 @@ cw15     sh15   vss    150f
 * segment of the line is shorted, so the input, the output and the whole
 * line follow one potential through a supply ramp. At release the tie opens
 * first, with the fast edge of rst, and the loop takes the input to its own
-* balance point. Cf and the line are released about 0.7 us later, on the
+* balance point. Cf and the line are released 0.6 to 1.4 us later, on the
 * fall of late. Released the other way round, the input's offset from VREF
 * would charge Cf.
 
 * Arming. arm rises through 2.5 MOhm into 0.3 pF while RST_N is low and
-* falls at once when RST_N rises, so the CSA is reset only after about
-* 0.5 us of RST_N low. A shorter pulse resets the logic alone. Reset by
+* falls at once when RST_N rises, so the CSA is reset only after 0.4 to
+* 1.1 us of RST_N low. A shorter pulse resets the logic alone. Reset by
 * every pulse, the CSA lost the sensor leakage's drop across Rf (50 mV at
 * 1 nA) and needed about 5 us to rebuild it.
 xmapp    narm   fast_b vdd    vdd    sg13_hv_pmos  w=1u    l=0.45u ng=1

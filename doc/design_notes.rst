@@ -62,23 +62,117 @@ resistor, which leaves about 0.32 V.
 1.7 Slow start-up
 -----------------
 
-After a 10 us supply ramp the CSA output took 28 to 30 us to come within
-2 mV of its final level (bench powerup), against 20 us. The input node
-starts at 0 V with the input device off and charges only through Rf, and
-during that time the shields, driven from a divider that ends on VREF, stand
-up to 0.2 V away from the line's own potential. The line keeps that charge
-and gives it back with its own distributed time constant, Rf C_line over pi
-squared, about 9 us at typical and 11 us at slow_cold.
+The start-up row allows 20 us from the end of a 10 us supply ramp until the
+output baseline is within 2 mV of its final level. OUTP - OUTN stands at 0
+while the channel is idle, so the bench powerup judges the amplifier and
+CSA outputs as well. In the first cut the input node started at 0 V with
+the input device off and charged only through Rf, while the shields, driven
+from a divider that ends on VREF, stood up to 0.2 V away from the line's own
+potential. The line kept that charge and gave it back with its own
+distributed time constant, Rf C_line over pi squared, about 9 us at typical
+and 11 us at slow_cold. A line 1 mV off its final state moves the output
+by a few millivolts, because about half of the line's 1.75 pF drains into
+the input through Rf.
 
-Two attempts were simulated at slow_cold. Two stacked diodes from the
-output to the input, meant to lift the input once the output passes it by
-1.4 V, changed nothing (29.3 us), because the output follower stops 1.3 V
-above the input. A reset switch across Cf, closed while RST_N is low, brought
-the CSA out of power-up at its working point and gave 26.2 us. The line's
-charge from the ramp remained, and with the switch on RST_N every reset of
-the logic also reset the CSA, which then took tens of microseconds to return
-(the first acquisitions after a bench's reset pulse read a CSA still on its
-way back). Both were taken out, and the row stands open in signoff/pending.
+Two attempts failed. Two stacked diodes from the output to the input
+changed nothing, because the output follower stops 1.3 V above the input. A
+reset switch across Cf, closed while RST_N is low, brought the CSA out of
+power-up at its working point, but the line's charge from the ramp
+remained, and every reset of the logic also reset the CSA. Their figures
+(29.3 and 26.2 us at slow_cold) came from a bench that took the final level
+from the end of its own 40 us run, which hid a tail still a few millivolts
+off (section 4.8). The first cut measured against its operating point
+settles in 43.3 us at typical, 66.7 us at slow_cold and 50.9 us at
+fast_hot.
+
+The third attempt resets the input, Cf and the line together. The elements
+are listed in the table below, with the instant each opens after RST_N
+rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Element
+     - Device
+     - Opens
+   * - Input tie to VREF
+     - NMOS 0.3/0.45 and 2 MOhm rhigh
+     - 7 ns after RST_N
+   * - Cf short
+     - NMOS 0.3/0.45 and 2 MOhm rhigh
+     - 0.6 to 1.4 us after RST_N
+   * - Segment shorts, 16
+     - PMOS 0.3/0.45 in the segment's well, with dummies
+     - with the Cf short
+   * - Folding-source filter short
+     - PMOS 1/0.45
+     - with the Cf short
+   * - VREF filter short
+     - NMOS 1/0.45
+     - 0.6 to 1.4 us after RST_N
+
+The tie opens before the Cf short, because in the other order the CSA's
+offset from VREF would charge Cf. Both are weak, so that the loop and not
+the tie sets the input while they are closed. With a Cf short of about
+7 kOhm the loop rang by 100 mV once the tie had opened, because the input's
+0.35 pF then stood behind the short. The switches at the input add 1.3 fF
+and 3 fA at 85 C, of which the tie is 0.2 fF and 1.7 fA.
+
+With the tie and the Cf short alone, the CSA output overshot its final
+level by 19 mV at 15 us and the amplifier output settled in 24.1 us at
+typical. The ramp had left the line's inner junctions up to 8 mV below
+their final state. Each junction was then tied to its own shield tap through
+a PMOS in the segment's well, which gave 20.7 us. In its final state the
+line stands at the input's potential, 5.6 mV below VREF at typical, while
+the shields follow the divider from VREF, so a line reset to the shield
+potential is still off. A short across each segment leaves the line at the
+input's potential with the shields on their taps, which is its final state.
+Without dummies the shorts' channel and overlap charge left on the line
+returned through it, and the amplifier output settled in 28.3 us.
+
+The CSA is reset only after 0.4 to 1.1 us of RST_N low. Reset by the
+benches' 0.1 us pulse, the CSA lost the sensor leakage's drop across Rf
+(50 mV at 1 nA), and the pedestal samples of an acquisition at typical ran
+from -35 to +38 mV. With the delay they lie within 0.5 mV of each other
+(0.8 mV before the change). The VREF filter short is armed and released
+the same way, because the replica still lags the end of the ramp by about
+5 mV, which the filter held for its 20 us.
+
+The results are given in the table below, from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (bench)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - settle_us, first cut (powerup)
+     - 43.3
+     - 66.7
+     - 50.9
+   * - settle_us, third attempt (powerup)
+     - 4.9
+     - 7.9
+     - 3.0
+   * - phase_margin_deg, before (csa_loop)
+     - 65.6
+     -
+     -
+   * - phase_margin_deg, third attempt (csa_loop)
+     - 65.0
+     - 65.5
+     - 66.0
+
+The CSA output is the last node to settle at typical and slow_cold, and the
+amplifier output at fast_hot. A 4 fC acquisition at typical reads 4.007 fC
+and +10.4 ns (bench acquire), against 4.004 fC and +10.5 ns before. The
+noise at slow_cold and 85 C is NOISE_FIGURE (bench noise), against 244 e
+before. Of the added devices the segment shorts and their dummies cost
+about 0.5% of the output noise, through the dummies' channel capacitance to
+their gate line. The tie and the Cf short cost nothing measurable.
 
 1.8 Bias noise in the folding source
 ------------------------------------
@@ -95,8 +189,8 @@ VDD, which brought the same breakdown to 227 e and the bench to 250.7 e. The
 VREF replica's noise, 36 e of the rest, reached the CSA, shaper and amplifier
 through VREF, so the replica now feeds the VREF buffer through 2 MOhm and
 10 pF, and the bench gives 244 e. Both filters are shorted by a switch while
-RST_N is low, so a power-up with RST_N held low is as fast as before (bench
-powerup, 29.3 us at slow_cold with and without them).
+RST_N is low, so that they follow a power-up, and the shorts open 0.6 to
+1.4 us after RST_N rises (section 1.7).
 
 2 Amplifier, bias and buffer
 ============================
@@ -256,3 +350,22 @@ following that step at the samples. On the chip the ripple has no start. The
 ripple now stands at its mean until its first edge, and the same run changed
 no held sample by more than 0.43 mV (about 43 e). The CSA output itself still
 moves by 5 to 6 mV under the ripple, which the shaper's CR part blocks.
+
+4.8 Final level of the start-up bench
+-------------------------------------
+
+The first start-up bench took each node's final level from its mean over
+the last 2 us of a 40 us run. At typical the amplifier output's mean there stood
+19 mV above its final level, on a tail of the line's 9 to 11 us time
+constant, and read as settled. No figure could exceed 30 us (29.8 us at
+typical, 43.3 us against the true level). The bench
+now takes the final levels of the amplifier and CSA outputs from an
+operating point of the same netlist at the final supply with RST_N high,
+and its tests include a 10 us tail that must fail the row. That operating
+point failed at fast_hot through gmin stepping, source stepping and the
+transient fallback, which then returned the unpowered circuit. It is now
+guided by the last point of the power-up (.nodeset), its controls come from
+a digital source, and the hold cells and buses, which float there, get
+1 GOhm to ground each. That moves the CSA output by under 1 uV at typical.
+The final level of OUTP - OUTN is its last point, because the logic is not
+evaluated at the operating point and the buses float there.

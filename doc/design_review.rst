@@ -138,8 +138,10 @@ Each was checked with the shortest simulation that shows it.
        the followers while idle, so a CSA stuck at a rail would pass.
      - The power-up bench reports the latest settling of OUTP - OUTN, the
        amplifier output and the CSA output.
-     - bench powerup. The case held: the CSA and amplifier settle in 22 to
-       30 us, and the row startup stands open.
+     - bench powerup. The case held: the CSA and amplifier settled in 43 to
+       67 us against their operating point, and in 3.0 to 7.9 us after
+       the reset of the input, Cf and the line (lull-sample design notes,
+       section 1.7).
    * - S4
      - No bench used the extracted bank, so coupling drawn into one hold
        cell could pass the pedestal row on the schematic.

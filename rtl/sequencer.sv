@@ -184,8 +184,10 @@ module sequencer (
     assign inj     = inj_set & inj_hold;
     assign bus_rst = reset_set | reset_hold;
 
-    // The bias filters of the CSA and of VREF are shorted for as long as
-    // RST_N is low, with no clock needed, so that they follow a power-up.
+    // fast_start follows RST_N with no clock, so that a power-up needs none.
+    // The analog side shorts the bias filters of the CSA and of VREF while
+    // it is high, and resets the CSA once it has stayed high for 0.4 to
+    // 1.1 us, so a short reset of the logic leaves the CSA alone.
     assign fast_start = ~rst_n;
 
 endmodule
