@@ -184,6 +184,7 @@ xmltn    nlate  arm_b  vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u ng=1
 xrlt     late   nlate  vss           rhigh         w=0.5u  l=920u
 xclt     late   vss                  cap_cmim      w=14u   l=14u
 
+* late_b, long devices as above
 xmlbn    late_b late   vss    vss    sg13_hv_nmos  w=0.5u  l=2u    ng=1
 xmlbp    late_b late   vdd    vdd    sg13_hv_pmos  w=1u    l=2u    ng=1
 
@@ -207,43 +208,43 @@ xrcfr    ncfr   out    vss           rhigh         w=0.5u  l=740u
 * the shield potential instead, off by the input's offset from VREF (about
 * 6 mV), and the tail took 15 to 21 us at typical. 0.3/0.45 gives about
 * 100 kOhm at 0.9 V, so the line settles within 0.3 us.
-xmls0     in     late_b f1     sh0    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls1     f1     late_b f2     sh1    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls2     f2     late_b f3     sh2    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls3     f3     late_b f4     sh3    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls4     f4     late_b f5     sh4    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls5     f5     late_b f6     sh5    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls6     f6     late_b f7     sh6    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls7     f7     late_b f8     sh7    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls8     f8     late_b f9     sh8    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls9     f9     late_b f10    sh9    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls10    f10    late_b f11    sh10   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls11    f11    late_b f12    sh11   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls12    f12    late_b f13    sh12   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls13    f13    late_b f14    sh13   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls14    f14    late_b f15    sh14   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmls15    f15    late_b out    sh15   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls0    in     late_b f1     sh0    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls1    f1     late_b f2     sh1    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls2    f2     late_b f3     sh2    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls3    f3     late_b f4     sh3    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls4    f4     late_b f5     sh4    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls5    f5     late_b f6     sh5    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls6    f6     late_b f7     sh6    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls7    f7     late_b f8     sh7    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls8    f8     late_b f9     sh8    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls9    f9     late_b f10    sh9    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls10   f10    late_b f11    sh10   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls11   f11    late_b f12    sh11   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls12   f12    late_b f13    sh12   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls13   f13    late_b f14    sh13   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls14   f14    late_b f15    sh14   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmls15   f15    late_b out    sh15   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
 
 * Dummies take back the charge that the shorts' channels and gate overlaps
-* leave on the line when they open, which would otherwise return through
-* the line for tens of microseconds. Each inner junction has the charge of
-* one short, the input half of one.
-xmld0     in     late   in     sh0    sg13_hv_pmos  w=0.15u l=0.45u ng=1
-xmld1     f1     late   f1     sh1    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld2     f2     late   f2     sh2    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld3     f3     late   f3     sh3    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld4     f4     late   f4     sh4    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld5     f5     late   f5     sh5    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld6     f6     late   f6     sh6    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld7     f7     late   f7     sh7    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld8     f8     late   f8     sh8    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld9     f9     late   f9     sh9    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld10    f10    late   f10    sh10   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld11    f11    late   f11    sh11   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld12    f12    late   f12    sh12   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld13    f13    late   f13    sh13   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld14    f14    late   f14    sh14   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
-xmld15    f15    late   f15    sh15   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+* leave on the line when they open. Without them it returned through the
+* line and held the amplifier output off for 28 us at typical. Each inner
+* junction has the charge of one short, the input half of one.
+xmld0    in     late   in     sh0    sg13_hv_pmos  w=0.15u l=0.45u ng=1
+xmld1    f1     late   f1     sh1    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld2    f2     late   f2     sh2    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld3    f3     late   f3     sh3    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld4    f4     late   f4     sh4    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld5    f5     late   f5     sh5    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld6    f6     late   f6     sh6    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld7    f7     late   f7     sh7    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld8    f8     late   f8     sh8    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld9    f9     late   f9     sh9    sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld10   f10    late   f10    sh10   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld11   f11    late   f11    sh11   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld12   f12    late   f12    sh12   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld13   f13    late   f13    sh13   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld14   f14    late   f14    sh14   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
+xmld15   f15    late   f15    sh15   sg13_hv_pmos  w=0.3u  l=0.45u ng=1
 
 * ---------------------------------------------------------------------------
 * Test injection
