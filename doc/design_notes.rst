@@ -155,7 +155,7 @@ The results are given in the table below, from the schematic.
      - 50.9
    * - settle_us, third attempt (powerup)
      - 4.9
-     - 7.9
+     - 8.0
      - 3.0
    * - phase_margin_deg, before (csa_loop)
      - 65.6
@@ -169,10 +169,10 @@ The results are given in the table below, from the schematic.
 The CSA output is the last node to settle at typical and slow_cold, and the
 amplifier output at fast_hot. A 4 fC acquisition at typical reads 4.007 fC
 and +10.4 ns (bench acquire), against 4.004 fC and +10.5 ns before. The
-noise at slow_cold and 85 C is NOISE_FIGURE (bench noise), against 244 e
-before. Of the added devices the segment shorts and their dummies cost
-about 0.5% of the output noise, through the dummies' channel capacitance to
-their gate line. The tie and the Cf short cost nothing measurable.
+noise at slow_cold and 85 C is 244.6 e (bench noise), against 244.0 e
+before. The segment shorts and their dummies raise the output noise of the
+.noise run by about 0.5%, through the dummies' channel capacitance to their
+gate line, while the tie and the Cf short change it by under 0.01%.
 
 1.8 Bias noise in the folding source
 ------------------------------------

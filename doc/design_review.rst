@@ -139,7 +139,7 @@ Each was checked with the shortest simulation that shows it.
      - The power-up bench reports the latest settling of OUTP - OUTN, the
        amplifier output and the CSA output.
      - bench powerup. The case held: the CSA and amplifier settled in 43 to
-       67 us against their operating point, and in 3.0 to 7.9 us after
+       67 us against their operating point, and in 3.0 to 8.0 us after
        the reset of the input, Cf and the line (lull-sample design notes,
        section 1.7).
    * - S4
