@@ -10,7 +10,6 @@ set ramp      10e-6
 set stop      70e-6
 set tolerance 2e-3
 set waves     powerup_waves.txt
-set raw       powerup.raw
 
 # OUTP - OUTN stands at 0 while the channel is idle, with both buses reset
 # to VREF, so the output baseline is judged on the amplifier and CSA
@@ -47,9 +46,8 @@ lappend circuit ".option rshunt=1e12"
 # ---------------------------------------------------------------------------
 
 # No clock edge reaches the channel. RST_N is held low over the ramp and
-# released at its end. Every node is kept, so that the raw file's last point
-# can guide the operating point below. The file is deleted once that point
-# is read.
+# released at its end. The node voltages of the last point guide the
+# operating point below.
 set lines $circuit
 lappend lines "* controls"
 lappend lines "vlow     low    0      dc 0"
@@ -59,10 +57,9 @@ lappend lines "+        \[clk2 clk16 start test auto ph0 ph1 ph2 rst\]  to_logic
 lappend lines ".model to_logic adc_bridge(in_low=\{dvdd/2\} in_high=\{dvdd/2\})"
 
 lappend lines ".control"
-lappend lines "save all"
+lappend lines "save outp outn xdut.xback.amp_out xdut.csa_out"
 lappend lines [format "tran 20n %g" $stop]
-lappend lines "set filetype=binary"
-lappend lines "write $raw"
+lappend lines "wrnodev powerup.ic"
 foreach {name expression} $nodes {
     lappend lines "let $name = $expression"
 }
@@ -75,8 +72,7 @@ set text [lull::sim::deck "power-up of the channel" [join $lines \n]]
 lull::sim::run powerup $text
 set names [dict keys $nodes]
 set data [lull::settle::read_waves [file join [lull::sim::folder] $waves] $names]
-set last [lull::settle::last_point [file join [lull::sim::folder] $raw]]
-file delete [file join [lull::sim::folder] $raw]
+set last [lull::sim::node_levels [file join [lull::sim::folder] powerup.ic]]
 
 # ---------------------------------------------------------------------------
 # Final levels
@@ -144,4 +140,4 @@ foreach name $names final $finals {
 }
 puts "slowest node: $slowest"
 lull::sim::figure settle_us [expr {1e6 * $settle}]
-lull::sim::figure longest_run_s [lull::sim::longest]
+lull::sim::summary

@@ -134,15 +134,14 @@ aseq     [clk2 clk16 rst_n start test_en auto_walk phase2 phase1 phase0]
 +        [d_fast busy slot1 slot0 d_trk3 d_trk2 d_trk1 d_trk0 d_trkr
 +        d_rd3 d_rd2 d_rd1 d_rd0 d_rdr d_rst d_tp]  sequencer_image
 aout     [d_trk3 d_trk2 d_trk1 d_trk0 d_trkr d_rd3 d_rd2 d_rd1 d_rd0 d_rdr
-+        d_tp]
++        d_tp d_fast]
 +        [q_trk3 q_trk2 q_trk1 q_trk0 q_trkr q_rd3 q_rd2 q_rd1 q_rd0 q_rdr
-+        q_tp]  sequencer_out
-arst     [d_rst d_fast] [q_rst q_fast]  sequencer_reset
++        q_tp q_fast]  sequencer_out
+arst     [d_rst] [q_rst]  sequencer_reset
 
 * Before the logic's first event its outputs are unknown. They stand at the
-* state that RST_N low gives, every switch open but the bus reset and the
-* filter shorts, so that a run starting from a power-up with RST_N low sees
-* no step at its start.
+* idle state, every switch open but the bus reset, so that a run starting
+* from an idle channel sees no step at its start.
 .model sequencer_out    dac_bridge(out_low=0 out_high={dvdd} out_undef=0 t_rise=1n t_fall=1n)
 .model sequencer_reset  dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd} t_rise=1n t_fall=1n)
 

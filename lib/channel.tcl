@@ -244,10 +244,11 @@ proc lull::channel::acquire {name args} {
     return [dict create samples $samples amplifier $amplifier power $power]
 }
 
-# Node voltages of a top level after a power-up with RST_N low and no clock,
-# found once a bench. The ramp is short and the run is 100 us long, ten
-# times the slowest time constant of the Rf line, and every acquisition
-# starts from its last point, which ngspice writes as .ic lines.
+# Node voltages of a top level after a power-up with no clock, found once a
+# bench. RST_N is held low over the 2 us ramp and 2 us more, long enough for
+# the CSA's reset to engage, and the run goes on for 96 us after its
+# release, ten times the slowest time constant of the Rf line. Every
+# acquisition starts from its last point, which ngspice writes as .ic lines.
 proc lull::channel::settled {top} {
     variable state
     variable settle
@@ -259,6 +260,7 @@ proc lull::channel::settled {top} {
     set dir [lull::sim::folder]
     set handle [open [file join $dir controls_idle.txt] w]
     puts $handle "0.000n 0s 0s 0s 0s 0s 0s 0s 0s 0s"
+    puts $handle [format "%.3fn 0s 0s 1s 0s 0s 0s 0s 0s 0s" [expr {2e9 * $ramp}]]
     close $handle
 
     set lines {}

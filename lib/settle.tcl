@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval ::lull::settle {
-    namespace export read_waves last_point settling_time latest
+    namespace export read_waves settling_time latest
 }
 
 # ---------------------------------------------------------------------------
@@ -74,67 +74,6 @@ proc ::lull::settle::read_waves {path names} {
         dict set waves $name $column
     }
     return $waves
-}
-
-# Node voltages at the last point of a binary raw file of real data, as a
-# dict of node name and value. Only that point is read. Inner nodes of
-# compiled devices (names with #) and branch currents are left out.
-proc ::lull::settle::last_point {path} {
-    set channel [open $path rb]
-    try {
-        set count ""
-        set points ""
-        set flags ""
-        set names {}
-        set kinds {}
-        set binary 0
-        while {[gets $channel line] >= 0} {
-            if {$line eq "Binary:"} {
-                set binary 1
-                break
-            }
-            regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
-            regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
-            regexp {^Flags:\s*(.*?)\s*$} $line -> flags
-            if {[regexp {^\t\d+\t(\S+)\t(\S+)} $line -> name kind]} {
-                lappend names $name
-                lappend kinds $kind
-            }
-        }
-        if {!$binary || $count eq "" || $points eq "" || $flags ne "real"} {
-            return -code error -errorcode {LULL SETTLE FORMAT} \
-                "$path is not a binary raw file of real data"
-        }
-        if {[llength $names] != $count || $points < 1} {
-            return -code error -errorcode {LULL SETTLE FORMAT} \
-                "$path names [llength $names] of $count variables, $points points"
-        }
-        set start [tell $channel]
-        set width [expr {8 * $count}]
-        if {[file size $path] != $start + $points * $width} {
-            return -code error -errorcode {LULL SETTLE FORMAT} \
-                "$path holds [expr {[file size $path] - $start}] bytes of data,\
-                 not $points points of $count variables"
-        }
-        seek $channel [expr {$start + ($points - 1) * $width}]
-        set data [read $channel $width]
-    } finally {
-        close $channel
-    }
-
-    binary scan $data q$count values
-    set found [dict create]
-    foreach name $names kind $kinds value $values {
-        if {![IsFinite $value]} {
-            return -code error -errorcode {LULL SETTLE FORMAT} \
-                "$path has a value of $name that is not a number: $value"
-        }
-        if {$kind eq "voltage" && ![string match *#* $name]} {
-            regexp {^v\((.*)\)$} $name -> name
-            dict set found $name $value
-        }
-    }
-    return $found
 }
 
 proc ::lull::settle::IsFinite {value} {

@@ -185,9 +185,9 @@ module sequencer (
     assign bus_rst = reset_set | reset_hold;
 
     // fast_start follows RST_N with no clock, so that a power-up needs none.
-    // The analog side shorts the bias filters of the CSA and of VREF while
-    // it is high, and resets the CSA once it has stayed high for 0.4 to
-    // 1.1 us, so a short reset of the logic leaves the CSA alone.
+    // Once it has stayed high for 0.4 to 1.1 us, the analog side resets the
+    // CSA and shorts the bias filters of the CSA and of VREF, so a short
+    // reset of the logic leaves them alone.
     assign fast_start = ~rst_n;
 
 endmodule

@@ -141,56 +141,4 @@ test file-cut {a file cut in a row is an error} -body {
     lull::settle::read_waves [file join $cases settle_cut.txt] {out amp csa}
 } -returnCodes error -match glob -result {*truncated*}
 
-# ---------------------------------------------------------------------------
-# Last point of a binary raw file
-# ---------------------------------------------------------------------------
-
-# A binary raw file as ngspice writes it, with the given points of time,
-# two nodes, an inner node of a compiled device and a branch current.
-proc raw {path points {cut 0}} {
-    set header [join {
-        "Title: * last point"
-        "Date: Wed Dec 23 10:00:00  2026"
-        "Plotname: Transient Analysis"
-        "Flags: real"
-        "No. Variables: 5"
-        "No. Points: [llength $points]"
-        "Variables:"
-        "\t0\ttime\ttime"
-        "\t1\tv(in)\tvoltage"
-        "\t2\tv(xdut.csa_out)\tvoltage"
-        "\t3\tv(n.xdut.xm1.nsg13_hv_nmos#bi)\tvoltage"
-        "\t4\ti(vvdd)\tcurrent"
-        "Binary:"
-    } \n]
-    set data [binary format q* [concat {*}$points]]
-    set channel [open $path wb]
-    puts -nonewline $channel [subst $header]\n
-    puts -nonewline $channel [string range $data 0 end-$cut]
-    close $channel
-    return $path
-}
-
-set rawfile [file join [temporaryDirectory] settle_last.raw]
-
-test raw-last {the node voltages of the last point are read, inner nodes and currents left out} -body {
-    lull::settle::last_point [raw $rawfile {{0 0 0 0 0} {7e-5 0.905 0.9565 0.3 -2e-4}}]
-} -result {in 0.905 xdut.csa_out 0.9565}
-
-test raw-cut {a raw file cut short is an error} -body {
-    lull::settle::last_point [raw $rawfile {{0 0 0 0 0} {7e-5 0.905 0.9565 0.3 -2e-4}} 3]
-} -returnCodes error -match glob -result {*not 2 points of 5 variables}
-
-test raw-ascii {an ASCII raw file is refused} -body {
-    lull::settle::last_point [file join $cases two_points_raw.txt]
-} -returnCodes error -match glob -result {*is not a binary raw file of real data}
-
-test raw-missing {a missing raw file is an error} -body {
-    lull::settle::last_point [file join $cases no_such.raw]
-} -returnCodes error -match glob -result {*no_such.raw*}
-
-test raw-nan {a value that is not a number is an error} -body {
-    lull::settle::last_point [raw $rawfile {{0 0 0 0 0} {7e-5 NaN 0.9565 0.3 -2e-4}}]
-} -returnCodes error -match glob -result {*v(in) that is not a number*}
-
 cleanupTests
