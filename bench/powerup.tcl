@@ -31,6 +31,7 @@ lappend circuit "* supplies and bias, ramped together"
 lappend circuit "vvdd     vdd    0      dc \{vdd\}  pwl(0 0 $ramp \{vdd\})"
 lappend circuit "vdvdd    dvdd   0      dc \{dvdd\} pwl(0 0 $ramp \{dvdd\})"
 lappend circuit "iibias   0      ibias  dc 10u     pwl(0 0 $ramp 10u)"
+lappend circuit "ribias   ibias  0      100meg"
 lappend circuit "vtph     vtph   0      dc 1.2     pwl(0 0 $ramp 1.2)"
 
 lappend circuit "* channel"

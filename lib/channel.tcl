@@ -19,6 +19,7 @@ namespace eval lull::channel {
     # length and ramp of the power-up that every acquisition starts from
     variable settle  100e-6
     variable ramp    2e-6
+    variable step    0.5e-6
     # injection capacitor of the CSA
     variable cinj   10e-15
     # upper test-pulse level
@@ -89,6 +90,7 @@ proc lull::channel::body {args} {
     lappend lines "rvdd     vdd_src  vdd  1"
     lappend lines "vdvdd    dvdd  0  dc \{dvdd\}"
     lappend lines "iibias   0  ibias  dc 10u"
+    lappend lines "ribias   ibias  0  100meg"
 
     lappend lines "* clocks and controls, digital events at the middle of 1 ns edges"
     controls [file join [lull::sim::folder] controls.txt] $test $phase
@@ -143,7 +145,9 @@ proc lull::channel::body {args} {
 
     lappend lines ".control"
     lappend lines "save outp outn vvdd#branch vdvdd#branch xdut.xback.amp_out [join $save]"
-    lappend lines [format "tran 10n %g" [stop_time]]
+    # A 5 ns step limit, because with the 10 ns default 2 of 20 mismatch
+    # samples of the pedestal bench stalled at a level shifter's edge.
+    lappend lines [format "tran 10n %g 0 5n" [stop_time]]
     lappend lines "let out = v(outp) - v(outn)"
     foreach k {0 1 2 3} {
         lappend lines [format "meas tran sample%d find out at=%g" $k [read_time $k]]
@@ -245,14 +249,18 @@ proc lull::channel::acquire {name args} {
 }
 
 # Node voltages of a top level after a power-up with no clock, found once a
-# bench. RST_N is held low over the 2 us ramp and 2 us more, long enough for
-# the CSA's reset to engage, and the run goes on for 96 us after its
-# release, ten times the slowest time constant of the Rf line. Every
-# acquisition starts from its last point, which ngspice writes as .ic lines.
+# bench. The supply ramps in 2 us and the bias current in the 2 us after it.
+# The bias source has 100 MOhm of output resistance, as a real one has,
+# because with an ideal source the ibias node floated while the supply was
+# low and stalled the run in some mismatch samples. RST_N is held low until 6 us, long enough for the
+# CSA's reset to engage, and the run goes on for 94 us after its release,
+# ten times the slowest time constant of the Rf line. Every acquisition
+# starts from its last point, which ngspice writes as .ic lines.
 proc lull::channel::settled {top} {
     variable state
     variable settle
     variable ramp
+    variable step
     variable vtph
     if {[info exists state($top)]} {
         return $state($top)
@@ -260,13 +268,14 @@ proc lull::channel::settled {top} {
     set dir [lull::sim::folder]
     set handle [open [file join $dir controls_idle.txt] w]
     puts $handle "0.000n 0s 0s 0s 0s 0s 0s 0s 0s 0s"
-    puts $handle [format "%.3fn 0s 0s 1s 0s 0s 0s 0s 0s 0s" [expr {2e9 * $ramp}]]
+    puts $handle [format "%.3fn 0s 0s 1s 0s 0s 0s 0s 0s 0s" [expr {3e9 * $ramp}]]
     close $handle
 
     set lines {}
     lappend lines "vvdd     vdd  0  pwl(0 0 $ramp \{vdd\})"
     lappend lines "vdvdd    dvdd  0  pwl(0 0 $ramp \{dvdd\})"
-    lappend lines "iibias   0  ibias  pwl(0 0 $ramp 10u)"
+    lappend lines [format "iibias   0  ibias  pwl(0 0 %g 0 %g 10u)" $ramp [expr {2 * $ramp}]]
+    lappend lines "ribias   ibias  0  100meg"
     lappend lines "asource  \[clk2 clk16 rst start test auto ph2 ph1 ph0\]  controls"
     lappend lines {.model controls d_source(input_file="controls_idle.txt")}
     if {$top eq "channel"} {
@@ -283,7 +292,7 @@ proc lull::channel::settled {top} {
     lappend lines ".option rshunt=1e12"
     lappend lines ".control"
     lappend lines "save outp"
-    lappend lines [format "tran %g %g %g %g uic" $ramp $settle [expr {$settle - $ramp}] $ramp]
+    lappend lines [format "tran %g %g %g %g uic" $step $settle [expr {$settle - $ramp}] $step]
     lappend lines "wrnodev settled_$top.ic"
     lappend lines ".endc"
     lull::sim::run settled_$top [lull::sim::deck "power-up of $top" [join $lines \n]]
@@ -316,6 +325,7 @@ proc lull::channel::tau {name} {
     set lines {}
     lappend lines "vvdd    vdd  0  dc \{vdd\}"
     lappend lines "iibias  0  ibias  dc 10u"
+    lappend lines "ribias  ibias  0  100meg"
     lappend lines "xsensor in  0  sensor"
     lappend lines [format "iq      in  0  pulse(0 2u %g 0.1n 0.1n 1.9n 1)" [expr {$hit - 1e-9}]]
     lappend lines "xbias   ibias  vref  0  ib_csa  ib_amp  ib_buf  vdd  0  bias"
@@ -354,6 +364,7 @@ proc lull::channel::spectra {name} {
     set lines {}
     lappend lines "vvdd    vdd  0  dc \{vdd\}"
     lappend lines "iibias  0  ibias  dc 10u"
+    lappend lines "ribias  ibias  0  100meg"
     lappend lines "xsensor in  0  sensor"
     lappend lines "iin     in  0  dc 0 ac 1"
     lappend lines "xbias   ibias  vref  0  ib_csa  ib_amp  ib_buf  vdd  0  bias"

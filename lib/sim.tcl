@@ -87,7 +87,7 @@ proc lull::sim::run {name text} {
 proc lull::sim::fine_steps {text} {
     set lines {}
     foreach line [split $text \n] {
-        if {[regexp {^tran\s+(\S+)\s+(\S+)(\s+\S+)?(\s+uic)?\s*$} $line -> step stop start uic]} {
+        if {[regexp {^tran\s+(\S+)\s+(\S+)(\s+\S+)?(\s+\S+)?(\s+uic)?\s*$} $line -> step stop start limit uic]} {
             if {$start eq ""} {
                 set start " 0"
             }

@@ -75,8 +75,8 @@ test faults-after-shim {a fault after the shim's message is still found} -body {
 } -result {Error: no such vector out}
 
 test fine-steps {the transient gets a 2 ns maximum step, other lines kept} -body {
-    lull::sim::fine_steps "save out\ntran 10n 5e-06\ntran 2e-06 0.0001 9.8e-05 2e-06 uic\nprint out"
-} -result "save out\ntran 10n 5e-06 0 2n\ntran 2e-06 0.0001 9.8e-05 2e-06 uic\nprint out"
+    lull::sim::fine_steps "save out\ntran 10n 5e-06\ntran 10n 5e-06 0 5n\ntran 5e-07 0.0001 9.8e-05 5e-07 uic\nprint out"
+} -result "save out\ntran 10n 5e-06 0 2n\ntran 10n 5e-06 0 2n\ntran 5e-07 0.0001 9.8e-05 2n uic\nprint out"
 
 test setting-missing {a bench run outside signoff fails} -setup {
     set saved [array get ::env SIGNOFF_HEADER]
