@@ -471,6 +471,22 @@ a digital source, and the hold cells and buses, which float there, get
 The final level of OUTP - OUTN is its last point, because the logic is not
 evaluated at the operating point and the buses float there.
 
+4.13 Stalls in the power-up and the pedestal samples
+----------------------------------------------------
+
+The first clean-clone run with the 100 us power-up stalled in the power-up
+at slow_cold (2 us ramp, 2 us step limit, at the sensor's diode) and in 3
+of the 20 mismatch samples of the pedestal bench (at node ibias). With the
+bias current forced by an ideal source, ibias floated while the supply was
+still low. The bias source now has 100 MOhm of output resistance, which
+takes 0.1% of its 10 uA, the bias current ramps in the 2 us after the
+supply, and the power-up's step is limited to 0.5 us. The pedestal bench
+then stalled in 2 of 20 samples at a level shifter's edge during the
+acquisition, at node vdd, and the acquisitions now limit their step to
+5 ns, which cost about 1 s a run. The pedestal bench at typical then ran
+all 20 samples with no rerun (``signoff sim signoff/channel.toml pedestal
+--corner typical --samples 20``).
+
 5 Layout of the bank
 ====================
 
