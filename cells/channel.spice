@@ -27,15 +27,10 @@
 .subckt channel in vtph vtpl ibias clk2 clk16 rst_n start test_en auto_walk
 + phase0 phase1 phase2 busy slot0 slot1 outp outn vdd vss dvdd dvss
 xbias    ibias  vref  fast  ib_csa  ib_amp  ib_buf  vdd  vss  bias
-xcsa     in  csa_out  vref  tp  tp_b  fast_b  vtph  vtpl  ib_csa  vdd  vss  csa
-xshaper  csa_out  sh_out  vref  vss  shaper
+xfront   in  csa_out  sh_out  vref  tp  tp_b  fast_b  vtph  vtpl  ib_csa  vdd  vss  front
 xback    sh_out  vref  ib_amp  ib_buf  tp  tp_b  fast  fast_b  clk2  clk16  rst_n  start
 +        test_en  auto_walk  phase0  phase1  phase2  busy  slot0  slot1
 +        outp  outn  vdd  vss  dvdd  dvss  backend
-cwin     in       vss  30f
-cwcsa    csa_out  vss  20f
-cwsh     sh_out   vss  20f
-cwref    vref     vss  100f
 
 * supply decoupling
 * Four 40 um squares beside the pins. Without them the supply node was
@@ -45,6 +40,23 @@ xdc1     vdd  vss  cap_cmim  w=40u  l=40u
 xdc2     vdd  vss  cap_cmim  w=40u  l=40u
 xdc3     vdd  vss  cap_cmim  w=40u  l=40u
 .ends channel
+
+* ---------------------------------------------------------------------------
+* Charge amplifier and shaper with their wires
+* ---------------------------------------------------------------------------
+
+* The reconstruction takes tau from a run of this subcircuit alone, and the
+* noise estimate its spectrum, so the wires that shape the pulse are placed
+* here and every run sees the same ones. A tau run without them read 2%
+* short, which put phase 0 about 15 ns late.
+.subckt front in csa_out sh_out vref tp tp_b fast_b vtph vtpl ib_csa vdd vss
+xcsa     in  csa_out  vref  tp  tp_b  fast_b  vtph  vtpl  ib_csa  vdd  vss  csa
+xshaper  csa_out  sh_out  vref  vss  shaper
+cwin     in       vss  30f
+cwcsa    csa_out  vss  20f
+cwsh     sh_out   vss  20f
+cwref    vref     vss  100f
+.ends front
 
 * ---------------------------------------------------------------------------
 * Amplifier, hold cells, buffer and their control

@@ -317,11 +317,15 @@ proc lull::channel::idle {top} {
 # Shaper time constant
 # ---------------------------------------------------------------------------
 
-# Peaking time of the CSA and shaper for a 4 fC hit, with the amplifier as
-# their load. The derivative of the linearised output crosses zero at the
-# peak, which is found to well under 1 ns on the flat top.
+# Peaking time of the CSA and shaper for a 4 fC hit, on the channel's own
+# front end with the amplifier as its load. The signal is the shaper output
+# less VREF, which is what the amplifier amplifies. The derivative of the
+# linearised signal crosses zero at the peak, which is found to well under
+# 1 ns on the flat top. The shaper and amplifier outputs are written as
+# files NAME.shaper and NAME.output for the residue of the pulse shape.
 proc lull::channel::tau {name} {
     set hit 1e-6
+    set dir [lull::sim::folder]
     set lines {}
     lappend lines "vvdd    vdd  0  dc \{vdd\}"
     lappend lines "iibias  0  ibias  dc 10u"
@@ -329,25 +333,29 @@ proc lull::channel::tau {name} {
     lappend lines "xsensor in  0  sensor"
     lappend lines [format "iq      in  0  pulse(0 2u %g 0.1n 0.1n 1.9n 1)" [expr {$hit - 1e-9}]]
     lappend lines "xbias   ibias  vref  0  ib_csa  ib_amp  ib_buf  vdd  0  bias"
-    lappend lines "xcsa    in  csa_out  vref  0  vdd  vdd  vref  vref  ib_csa  vdd  0  csa"
-    lappend lines "xshaper csa_out  sh_out  vref  0  shaper"
+    lappend lines "xfront  in  csa_out  sh_out  vref  0  vdd  vdd  vref  vref  ib_csa  vdd  0  front"
     lappend lines "xamp    sh_out  amp_out  vref  ib_amp  vdd  0  amp"
     lappend lines "camp    amp_out  0  1p"
     lappend lines "* the buffer's share of the bias"
     lappend lines "rbuf    ib_buf  vdd  230k"
     lappend lines ".control"
-    lappend lines "save sh_out"
-    lappend lines [format "tran 0.5n %g" [expr {$hit + 2.5e-6}]]
-    lappend lines [format "meas tran base find v(sh_out) at=%g" [expr {$hit - 10e-9}]]
-    lappend lines [format "meas tran top max v(sh_out) from=%g to=%g" $hit [expr {$hit + 2e-6}]]
-    lappend lines "linearize sh_out"
-    lappend lines "let slope = deriv(v(sh_out))"
+    lappend lines "save sh_out amp_out vref"
+    lappend lines [format "tran 0.5n %g" [expr {$hit + 5.5e-6}]]
+    lappend lines "linearize sh_out amp_out vref"
+    lappend lines "let signal = v(sh_out) - v(vref)"
+    lappend lines "let output = v(amp_out) - v(vref)"
+    lappend lines [format "meas tran base find signal at=%g" [expr {$hit - 10e-9}]]
+    lappend lines [format "meas tran top max signal from=%g to=%g" $hit [expr {$hit + 2e-6}]]
+    lappend lines "let slope = deriv(signal)"
     lappend lines [format "meas tran peak when slope=0 fall=1 from=%g" [expr {$hit + 50e-9}]]
+    lappend lines "wrdata $name.shaper signal"
+    lappend lines "wrdata $name.output output"
     lappend lines ".endc"
     set text [lull::sim::deck "shaper peaking time $name" [join $lines \n]]
     set found [lull::sim::values [lull::sim::run $name $text]]
     lassign [lull::sim::pick $found {base top peak}] base top peak
-    return [dict create tau [expr {$peak - $hit}] gain [expr {($top - $base) / 4.0}]]
+    dict create tau [expr {$peak - $hit}] gain [expr {($top - $base) / 4.0}] hit $hit \
+        shaper [file join $dir $name.shaper] output [file join $dir $name.output]
 }
 
 # ---------------------------------------------------------------------------
@@ -368,8 +376,7 @@ proc lull::channel::spectra {name} {
     lappend lines "xsensor in  0  sensor"
     lappend lines "iin     in  0  dc 0 ac 1"
     lappend lines "xbias   ibias  vref  0  ib_csa  ib_amp  ib_buf  vdd  0  bias"
-    lappend lines "xcsa    in  csa_out  vref  0  vdd  vdd  vref  vref  ib_csa  vdd  0  csa"
-    lappend lines "xshaper csa_out  sh_out  vref  0  shaper"
+    lappend lines "xfront  in  csa_out  sh_out  vref  0  vdd  vdd  vref  vref  ib_csa  vdd  0  front"
     lappend lines "xamp    sh_out  amp_out  vref  ib_amp  vdd  0  amp"
     lappend lines "camp    amp_out  0  1p"
     lappend lines "* buffer pair with its inputs at a held level"
