@@ -17,9 +17,9 @@ namespace eval lull::channel {
     variable period  500e-9
     variable tick    62.5e-9
     # length and ramp of the power-up that every acquisition starts from
-    variable settle  100e-6
+    variable settle  40e-6
     variable ramp    2e-6
-    variable step    0.5e-6
+    variable step    20e-9
     # injection capacitor of the CSA
     variable cinj   10e-15
     # upper test-pulse level
@@ -252,10 +252,12 @@ proc lull::channel::acquire {name args} {
 # bench. The supply ramps in 2 us and the bias current in the 2 us after it.
 # The bias source has 100 MOhm of output resistance, as a real one has,
 # because with an ideal source the ibias node floated while the supply was
-# low and stalled the run in some mismatch samples. RST_N is held low until 6 us, long enough for the
-# CSA's reset to engage, and the run goes on for 94 us after its release,
-# ten times the slowest time constant of the Rf line. Every acquisition
-# starts from its last point, which ngspice writes as .ic lines.
+# low and stalled the run. RST_N is held low until 6 us, so the CSA's reset
+# engages and the Rf line is shorted through the ramp, and the run goes on
+# for 34 us after its release, four times the slowest start-up of the
+# powerup bench. The step is held to 20 ns as in that bench, because longer
+# steps stalled on the ramp in some corners and mismatch samples. Every
+# acquisition starts from the last point, which ngspice writes as .ic lines.
 proc lull::channel::settled {top} {
     variable state
     variable settle
