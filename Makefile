@@ -79,11 +79,10 @@ check: all test layout
 # Sweeps outside sign-off, results recorded in the design notes
 # ---------------------------------------------------------------------------
 
-# Block benches, acquire and reconstruct at the crossings of the corners,
-# with the three sign-off corners beside them
-CROSSING_BENCHES := csa_loop csa_step amp_loop vref_loop shifter powerup acquire reconstruct
+# Block benches, acquire and reconstruct at the crossings of the corners
+CROSSING_BENCHES := csa_loop csa_step amp_loop vref_loop shifter tau powerup acquire reconstruct
 
-crossings: all
+crossings: all layout
 	mkdir -p build/sweep
 	rm -f build/sweep/crossings.txt
 	for bench in $(CROSSING_BENCHES); do \
@@ -92,7 +91,7 @@ crossings: all
 	cat build/sweep/crossings.txt
 
 # The ripple row at every 5 ns step of the ripple's phase
-ripple-sweep: all
+ripple-sweep: all layout
 	mkdir -p build/sweep
 	RIPPLE_SHIFTS=10 $(SIGNOFF) sim signoff/channel.toml ripple > build/sweep/ripple.txt
 	cat build/sweep/ripple.txt
