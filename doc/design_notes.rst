@@ -243,7 +243,49 @@ Within the amplifier the feedback divider gave 45 e, the input pair 44 e
 and the mirror load 29 e. R1 and R2 were halved to 5 and 15 kOhm, which
 keeps the bandwidth (GBW 142 to 143 MHz, margin 74 to 78 degrees, bench
 amp_loop at the three corners) and brought the amplifier to 62.7 e and the
-bench to 239.9 e.
+bench to 239.9 e. The VREF buffer's mirror load gave 31 e of its 37 e, and
+was made 5 um by 1 um in place of 20 um by 0.5 um, which lowers its gm and
+kept 64 to 69 degrees of margin and 143 to 166 Ohm at 10 MHz (bench
+vref_loop at the three corners). After the shaper of note 1.10 the bench
+gives 238.75 e, with the line at 206.6 e, the leakage 73.6 e, the amplifier
+59.1 e, the CSA input device 35.4 e, the shaper 35.3 e and the VREF buffer
+30.3 e (bench noise at slow_cold and 85 C, extracted bank). The aim of
+225 e is not reached. The line and the leakage alone give 219 e at this
+peaking time, and the line's noise current is set by rhigh's capacitance
+per ohm at its narrowest width, whatever its length, so a further cut needs
+a shorter peaking time at the slow corner, which the 400 ns floor at
+fast_hot leaves little room for.
+
+1.10 Pole-zero network that did not track
+-----------------------------------------
+
+The first cut read every phase late, +21.7 to +6.1 ns at typical and +35.5
+to +7.4 ns at fast_hot, 19.2 ns rms there against the 20 ns row. Against an
+ideal CR-RC pulse of the same peak and peaking time, the pulse started
+about 6 ns late and kept a tail of about 2% from 1 to 2.7 us. Two causes
+were found. The peaking time that the reconstruction takes was measured on
+the CSA and shaper without the wire loads that the channel carries, and
+read 2% short, which alone put phase 0 about 15 ns late. The CSA and shaper
+are now one subcircuit, front, with those wires, and the tau run, the
+noise spectrum and the channel all use it. The pole-zero network also left
+a tail. Cd is now 6.7 pF and Rd and Ri were set so that Rpz Cd is about
+1.25 times the CSA's decay, whose undershoot cancels most of the tail of
+the slower loaded pole within the four samples. Rpz stays rhigh at the
+line's width, so it follows Rf over corners and temperature. The tau bench
+now prints the residue against the ideal pulse, 2.5%, 1.7% and 4.0% at
+typical, slow_cold and fast_hot, with peaking times of 545, 688 and 412 ns,
+and the rows peaking_time and pulse_residue hold them.
+
+The reconstruct bench then gives 4.10, 3.51 and 7.06 ns rms at typical,
+slow_cold and fast_hot, from -12.9 ns at phase 0 to +7.0 ns at phase 7 at
+fast_hot, and an amplitude error of 0.56% at the most (extracted bank,
+schematic of every other block). The same bench with the first shaper and
+the tau run without wires gave 7.6, 5.6 and 12.0 ns. A delay of 2.5 to
+4.6 ns on the tracking lines, which would lag the sample instant behind the
+chain's latency, was also tried. An intermediate version with it gave
+2.1 ns rms at fast_hot, but with it the noise estimate at phase 7 rose to
+284.6 e at slow_cold and 85 C against the row's 250 e, where the shaper
+change alone gave 242.2 e, so the delay was left out.
 
 2 Amplifier, bias and buffer
 ============================

@@ -147,8 +147,9 @@ Each was checked with the shortest simulation that shows it.
        cell could pass the pedestal row on the schematic.
      - The bank is listed with its layout once it is drawn, and the
        reconstruct, pedestal and ripple benches then simulate the extracted
-       netlist. Until then those rows stand open.
-     - signoff/pending (the bank is not drawn yet)
+       netlist.
+     - the bank is drawn (layout/sh_bank.tcl), and every bench of
+       signoff/channel.toml simulates its extracted netlist
 
 5 Review of the first cut
 =========================
@@ -183,8 +184,11 @@ The findings below were checked against the simulations.
        every phase late, because the pole-zero network did not follow the
        CSA's decay over the corners and the chain started 6 ns late.
      - serious
-     - PZ_FIX
-     - PZ_COVER
+     - tau is measured on the CSA and shaper with the channel's own wires, and
+       the pole-zero network was reset against the measured decay, with Rpz
+       still rhigh at the line's width.
+     - rows arrival_time, peaking_time and pulse_residue (bench tau), and the
+       reconstruct bench at the crossings
    * - C3
      - The noise breakdown added to 210 e of the bench's 244 e, so no
        repair could be chosen.
@@ -204,8 +208,12 @@ The findings below were checked against the simulations.
        so a tail of the Rf line's 9 to 11 us time constant would pass, and
        shorting Cf alone left the line's charge.
      - serious
-     - STARTUP_FIX
-     - STARTUP_COVER
+     - The final level comes from an operating point with RST_N high, tested
+       on a 10 us tail that must fail. While RST_N has been low for 0.4 us
+       or more, the CSA input is tied to VREF, Cf is shorted and every
+       segment of the line is shorted in its own well, the tie opening
+       first.
+     - row startup (bench powerup), tests/settle.test, row csa_stability
    * - C6
      - One CI run took 160 CPU-minutes, about 80 minutes on 2 cores before
        the bank, the model and the flow.
@@ -219,5 +227,8 @@ The findings below were checked against the simulations.
        in sign-off, two definitions of tau disagreed by 6%, and a bench
        stand-in sat in cells/channel.spice.
      - minor
-     - MINOR_FIX
-     - MINOR_COVER
+     - The new shaper gives 412 ns at fast_hot. The CSA step, the level
+       shifter and tau have rows, tau.sp was removed so the channel's own
+       tau run is the one definition, and the stand-in moved to
+       bench/quiet.spice.
+     - rows peaking_time, csa_exponential, shifter_delay and shifter_skew
