@@ -60,7 +60,7 @@ plot: layout
 test:
 	$(TCLSH) tests/all.tcl
 
-demo: all
+demo: all layout
 	$(SIGNOFF) sim signoff/channel.toml acquire --corner typical
 
 check: all test layout

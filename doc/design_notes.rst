@@ -650,3 +650,99 @@ a 4 fC hit, where the last whole run on the schematic gave 4.00 fC. Each bus
 now carries 39.7 fF of wiring against the 15 fF estimated before, so a held
 sample loses more to the bus it is shared with. The recovery bench at
 typical gives 0.017% on the extracted bank.
+
+6 Corners and crossings
+=======================
+
+6.1 Runs at the crossings
+-------------------------
+
+Each block's shortest bench, the tau bench, the start-up bench, acquire and
+reconstruct were run once at the crossings that the specification's ranges
+allow (``make crossings``, configuration sweep/crossings.toml, on revision
+2f050d7, extracted bank and schematic of every other block). The corners
+are slow and cold (ss, wcs, 3.0 V, -20 C), fast and hot at low supply (ff,
+bcs, 3.0 V, 85 C), and the passives against the transistors (ff with wcs
+resistors and capacitors at 3.6 V and 85 C, ss with bcs at 3.0 V and
+-20 C). Nothing stopped or needed a rerun, and every figure meets the row
+that it has at the sign-off corners. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, wcs, 3.0 V, -20 C
+     - ff, bcs, 3.0 V, 85 C
+     - ff, wcs, 3.6 V, 85 C
+     - ss, bcs, 3.0 V, -20 C
+   * - CSA loop margin, deg
+     - 65.4
+     - 65.9
+     - 64.9
+     - 65.1
+   * - CSA step off one exponential, %
+     - 0.50
+     - 1.12
+     - 0.63
+     - 1.03
+   * - CSA decay, us
+     - 1.62
+     - 0.65
+     - 1.28
+     - 0.83
+   * - Amplifier loop margin, deg
+     - 78.4
+     - 74.5
+     - 77.4
+     - 75.2
+   * - VREF loop margin, deg
+     - 68.7
+     - 64.2
+     - 70.3
+     - 63.1
+   * - Level shifter delay, ns
+     - 1.24
+     - 1.02
+     - 0.77
+     - 1.24
+   * - Peaking time, ns
+     - 688
+     - 413
+     - 655
+     - 437
+   * - Pulse residue, %
+     - 1.66
+     - 4.03
+     - 2.32
+     - 2.84
+   * - Start-up, us
+     - 8.66
+     - 4.31
+     - 8.04
+     - 4.38
+   * - 4 fC with the datasheet gain, fC
+     - 3.94
+     - 3.90
+     - 3.69
+     - 4.25
+   * - Power, mW
+     - 2.42
+     - 2.41
+     - 2.91
+     - 2.41
+   * - Arrival time, ns rms
+     - 3.51
+     - 6.79
+     - 4.49
+     - 4.58
+   * - Amplitude error, %
+     - 0.24
+     - 0.66
+     - 0.18
+     - 0.55
+
+The passives against the transistors move the peaking time most, from
+437 ns with bcs passives to 655 ns with wcs ones, and the gain with it, by
+-8% and +6% against typical. The reconstruction takes tau and the
+pedestals at the same corner, so the time and amplitude rows hold there.
+

@@ -22,36 +22,43 @@ VTPH/VTPL switch ◄── level shifters ◄── sequencer (1.2 V) ◄── 
 
 The table below gives the figure of each row of the specification at the
 typical corner and the worst over the three corners (typical; slow_cold at
-3.0 V and -20 C; fast_hot at 3.6 V and 85 C). Every figure is from the
-schematic of every block, the sample-and-hold bank included, from one run of
-`signoff run signoff/channel.toml` made before the bank was drawn. The
-channel now simulates the extracted bank, and the bank's own figures are in
-the design notes (section 5). The noise figure is an
+3.0 V and -20 C; fast_hot at 3.6 V and 85 C). Every figure comes from one
+run of `signoff run signoff/channel.toml` by .ci/run on a clean clone of
+revision 2f050d7, whose later changes touch documents only. The
+sample-and-hold bank is simulated as drawn and extracted (capacitance
+only), and every other block from its schematic. The noise figure is an
 estimate from .noise and kT/C, as the specification asks, at slow_cold and
-85 C. Rows still missed and parts not built stand in signoff/pending.
+85 C. The bank's own configuration, signoff/sh_bank.toml, passes DRC, LVS,
+extraction and its own row in the same run. Rows whose bench is not built
+yet stand in signoff/pending.
 
-| Row | Limit | Typical | Worst | Bench |
-|---|---|---|---|---|
-| function_typical, function | 3.6 to 4.4 fC, 3 to 5 fC | 4.00 fC | 3.91 fC | acquire |
-| amplitude_error | 3 % | 0.27 % | 0.54 % | reconstruct |
-| arrival_time | 20 ns rms | 12.5 ns | 19.2 ns | reconstruct |
-| noise | 250 e | | 244 e | noise |
-| pedestal_spread | 2 mV | | 0.53 mV (20 samples) | pedestal |
-| ripple | 200 e | 70 e | 93 e | ripple |
-| test_steps | 15 ns | 5.0 ns | 8.6 ns | testmode |
-| test_monotonic | 0 | 0 | 0 | testmode |
-| power | 3 mW | 2.66 mW | | acquire |
-| startup | 20 us | 29.8 us (missed) | 29.8 us | powerup |
-| csa_stability | 60 deg | 65.6 deg | 65.6 deg | csa_loop |
-| amp_stability | 60 deg | 74.7 deg | 72.9 deg | amp_loop |
-| vref_stability | 60 deg | 68.2 deg | 65.2 deg | vref_loop |
-| recovery (the project's row) | 3 % | 0.04 % | 0.07 % | recovery |
+| Row | Limit | Typical | Worst | Source | Bench |
+|---|---|---|---|---|---|
+| function_typical, function | 3.6 to 4.4 fC, 3 to 5 fC | 3.99 fC | 3.91 fC | extracted bank | acquire |
+| amplitude_error | 3 % | 0.26 % | 0.56 % | extracted bank | reconstruct |
+| arrival_time | 20 ns rms | 4.1 ns | 7.1 ns | extracted bank | reconstruct |
+| noise | 250 e | | 238.8 e | extracted bank, estimate | noise |
+| pedestal_spread | 2 mV | | 0.41 mV (20 samples) | extracted bank | pedestal |
+| ripple | 200 e | 48 e | 61 e | extracted bank | ripple |
+| test_steps | 15 ns | 2.0 ns | 3.3 ns | extracted bank | testmode |
+| test_monotonic | 0 | 0 | 0 | extracted bank | testmode |
+| power | 3 mW | 2.66 mW | | extracted bank | acquire |
+| startup | 20 us | 6.2 us | 8.7 us | extracted bank | powerup |
+| csa_stability | 60 deg | 64.9 deg | 64.9 deg | schematic | csa_loop |
+| amp_stability | 60 deg | 76.4 deg | 74.5 deg | schematic | amp_loop |
+| vref_stability | 60 deg | 67.0 deg | 64.2 deg | schematic | vref_loop |
 
-The stretch rows are missed: noise 244 e against 150 e, and arrival time
-19.2 ns against 8 ns. The nominal held-peak gain is 63.5 mV/fC at typical
-(OUTP - OUTN, reconstructed peak over charge, bench reconstruct), and the
-peaking time of the CSA and shaper is 512 ns at typical, 643 ns at slow_cold
-and 391 ns at fast_hot.
+The project's own rows hold as well: recovery (a 0.5 fC hit after a 10 fC
+hit, 0.05% at the most against 3%), peaking_time (412 ns at fast_hot against
+400 ns), pulse_residue (4.0% against 5%), csa_exponential (1.13% against
+2%), shifter_delay (1.24 ns against 5 ns), shifter_skew (0.15 ns against
+0.5 ns), and the reruns_* rows, which are 0 in every bench. The stretch row
+of arrival time is met (7.1 ns against 8 ns), and that of noise is missed
+(238.8 e against 150 e). The nominal held-peak gain is 67.2 mV/fC at
+typical (OUTP - OUTN, reconstructed peak over charge, bench reconstruct),
+and the peaking time of the CSA and shaper is 545 ns at typical, 688 ns at
+slow_cold and 412 ns at fast_hot. The figures at the crossings of the
+corners are in the design notes (section 6).
 
 ## Use
 
@@ -75,7 +82,17 @@ and prints signoff/pending. `make layout` draws the bank into
 build/layout/sh_bank.gds, `make drc`, `make lvs` and `make pex` run the
 sign-off command's own checks on it, and `make plot` redraws
 doc/sh_bank.png. `make demo` runs one 4 fC acquisition at the typical corner
-and prints the four samples, the amplitude and the time.
+and prints the four samples, the amplitude and the time. Two sweeps stand
+outside sign-off, and their results are recorded in the design notes:
+`make crossings` runs the block benches, acquire and reconstruct at the
+crossings of the corners, and `make ripple-sweep` runs the ripple row at
+every 5 ns step of the ripple's phase. .ci/run prints its elapsed time and
+the CPU time of all that it ran, which must stay under 120 minutes.
+
+Two faults are planted by sign-off in a copy of the project: the shield
+divider connected end for end (tests/faults/shield_taps_reversed.patch),
+which fails csa_exponential, and the bank's dummies wired to the phase of
+their own switch (tests/faults/dummy_phase.patch), which fails LVS.
 
 ## Layout of the repository
 
@@ -86,6 +103,7 @@ and prints the four samples, the amplitude and the time.
 | rtl/ | the sequencer and its d_cosim wrapper |
 | bench/ | ngspice decks and Tcl command benches |
 | lib/ | reconstruction, noise estimate and bench library (Tcl) |
-| tests/ | tcltest suites, with their inputs in tests/cases/ |
+| tests/ | tcltest suites, with their inputs in tests/cases/, and the planted faults |
+| sweep/ | the configuration of the runs at the crossings, outside sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |
