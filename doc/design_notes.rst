@@ -492,7 +492,11 @@ bench's device spectra are read from a binary raw file with binary scan
 
 The ripple bench ran ten ripple phases at each corner, where the row
 defines one (an edge 3 ns before each sample). Sign-off now runs that phase
-alone, and ``make ripple-sweep`` runs all ten at every corner.
+alone, and ``make ripple-sweep`` runs all ten at every corner. On revision
+db0877d (extracted bank) the row's own phase gave 47.6, 40.8 and 61.1 e at
+typical, slow_cold and fast_hot, and the worst of the ten phases 53.4 e
+(typical, first edge 45 ns after the row's), 40.8 e (slow_cold, the row's
+own) and 81.8 e (fast_hot, 20 ns after the row's), against 200 e.
 
 4.12 Final level of the start-up bench
 --------------------------------------

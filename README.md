@@ -24,7 +24,8 @@ The table below gives the figure of each row of the specification at the
 typical corner and the worst over the three corners (typical; slow_cold at
 3.0 V and -20 C; fast_hot at 3.6 V and 85 C). Every figure comes from one
 run of `signoff run signoff/channel.toml` by .ci/run on a clean clone of
-revision 2f050d7, whose later changes touch documents only. The
+revision db0877d (595 s and 74.7 CPU-minutes for the whole of .ci/run on
+8 cores). The
 sample-and-hold bank is simulated as drawn and extracted (capacitance
 only), and every other block from its schematic. The noise figure is an
 estimate from .noise and kT/C, as the specification asks, at slow_cold and
