@@ -455,9 +455,8 @@ power-up itself settled, and at typical 6 of the 20 reconstruct runs stopped
 on a time step too small at node vdd and were run again. Starting from the
 power-up's last state with uic failed at the first step, because the kit's
 compiled devices have inner nodes that ngspice's wrnodev does not write, and
-they started at 0 V. Each bench now runs one power-up of 100 us with a 2 us
-ramp, RST_N low and no clock, ten times the Rf line's slowest time constant,
-and writes its node voltages with wrnodev. Every acquisition holds all of
+they started at 0 V. Each bench now runs one power-up with no clock (its
+final form is in note 4.13) and writes its node voltages with wrnodev. Every acquisition holds all of
 them with .ic while its operating point is found, so the point can't wander
 off, and lets them go at the start of the transient. The logic's bridges
 stand at the RST_N-low state before the first event, so the run starts
@@ -525,8 +524,12 @@ at slow_cold (2 us ramp, 2 us step limit, at the sensor's diode) and in 3
 of the 20 mismatch samples of the pedestal bench (at node ibias). With the
 bias current forced by an ideal source, ibias floated while the supply was
 still low. The bias source now has 100 MOhm of output resistance, which
-takes 0.1% of its 10 uA, the bias current ramps in the 2 us after the
-supply, and the power-up's step is limited to 0.5 us. The pedestal bench
+takes 0.1% of its 10 uA, and the bias current ramps in the 2 us after the
+supply. A 0.5 us step limit still stalled once in the reconstruct bench at
+typical, at the isolated well of the CSA's follower during the ramp, so the
+power-up now keeps the 20 ns step of the start-up bench and is cut from
+100 us to 40 us. The CSA's reset now shorts the line through the ramp, and
+RST_N rises at 6 us, so 34 us remain for the slowest start-up of 8.7 us. The pedestal bench
 then stalled in 2 of 20 samples at a level shifter's edge during the
 acquisition, at node vdd, and the acquisitions now limit their step to
 5 ns, which cost about 1 s a run. The pedestal bench at typical then ran
