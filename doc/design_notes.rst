@@ -283,9 +283,15 @@ schematic of every other block). The same bench with the first shaper and
 the tau run without wires gave 7.6, 5.6 and 12.0 ns. A delay of 2.5 to
 4.6 ns on the tracking lines, which would lag the sample instant behind the
 chain's latency, was also tried. An intermediate version with it gave
-2.1 ns rms at fast_hot, but with it the noise estimate at phase 7 rose to
-284.6 e at slow_cold and 85 C against the row's 250 e, where the shaper
-change alone gave 242.2 e, so the delay was left out.
+2.1 ns rms at fast_hot (1.1 to 2.3 ns at the three corners), but with it
+the noise estimate at phase 7 rose to 284.6 e at slow_cold and 85 C against
+the row's 250 e, where the shaper change alone gave 242.2 e, so the delay
+was left out. The rise is most likely the bench's and not the circuit's.
+The noise bench takes the path gain from sample S2 against the amplifier
+output at the CLK2 edge, and with the cells opening a few ns later, at
+phase 7 the held S2 has grown since the edge, so the path reads about 15%
+high. Measuring the path at S3, near the flat top at every phase, would
+remove that. It has not been run, so the delay stays out until it has.
 
 2 Amplifier, bias and buffer
 ============================
