@@ -101,10 +101,10 @@ dict for {node level} $last {
 # on them at fast_hot even so guided. Each gets 1 GOhm to ground here. Only
 # open switches join them to the amplifier and the CSA.
 foreach node {h0 h1 h2 h3 hr} {
-    lappend lines "rfloat_$node  xdut.xback.xbank.$node  0  1g"
+    lappend lines "rfloat_$node  xdut.xback.xread.xbank.$node  0  1g"
 }
-lappend lines "rfloat_bus    xdut.xback.bus  0  1g"
-lappend lines "rfloat_ref    xdut.xback.refbus  0  1g"
+lappend lines "rfloat_bus    xdut.xback.xread.bus  0  1g"
+lappend lines "rfloat_ref    xdut.xback.xread.refbus  0  1g"
 lappend lines ".control"
 lappend lines "op"
 foreach name {amp csa} {

@@ -59,13 +59,27 @@ cwref    vref     vss  100f
 .ends front
 
 * ---------------------------------------------------------------------------
-* Amplifier, hold cells, buffer and their control
+* Amplifier and readout
 * ---------------------------------------------------------------------------
 
 .subckt backend sh_out vref ib_amp ib_buf tp tp_b fast fast_b clk2 clk16 rst_n start
 + test_en auto_walk phase0 phase1 phase2 busy slot0 slot1 outp outn
 + vdd vss dvdd dvss
 xamp     sh_out  amp_out  vref  ib_amp  vdd  vss  amp
+xread    amp_out  vref  ib_buf  tp  tp_b  fast  fast_b  clk2  clk16  rst_n  start
++        test_en  auto_walk  phase0  phase1  phase2  busy  slot0  slot1
++        outp  outn  vdd  vss  dvdd  dvss  readout
+.ends backend
+
+* ---------------------------------------------------------------------------
+* Hold cells, buffer and their control
+* ---------------------------------------------------------------------------
+
+* The model of the channel takes the readout path's gain and pedestals from
+* a run of this subcircuit alone.
+.subckt readout amp_out vref ib_buf tp tp_b fast fast_b clk2 clk16 rst_n start
++ test_en auto_walk phase0 phase1 phase2 busy slot0 slot1 outp outn
++ vdd vss dvdd dvss
 xbank    amp_out  vref  bus  refbus
 +        trk0  trk0_b  trk1  trk1_b  trk2  trk2_b  trk3  trk3_b  trkr  trkr_b
 +        rd0  rd0_b  rd1  rd1_b  rd2  rd2_b  rd3  rd3_b  rdr  rdr_b  rst  rst_b
@@ -125,7 +139,7 @@ ctp      tp  vss  10f
 ctpb     tp_b  vss  10f
 cfs      fast  vss  10f
 cfsb     fast_b  vss  10f
-.ends backend
+.ends readout
 
 * ---------------------------------------------------------------------------
 * Sequencer

@@ -26,8 +26,27 @@ namespace eval lull::channel {
     variable vtph   1.2
     # settling time left before the end of a readout slot
     variable early  10e-9
+    # span before the read over which the held sample's droop is taken
+    variable droop_span 200e-9
     # sensor pulse width
     variable width  2e-9
+    # amplifier output, VREF and hold-cell prefix of each top level
+    variable nodes {
+        channel         {amp xdut.xback.amp_out  vref xdut.vref  bank xdut.xback.xread.xbank}
+        channel_quiet   {amp xdut.xback.amp_out  vref xdut.vref  bank xdut.xback.xread.xbank}
+        channel_readout {amp amp_out             vref vref       bank xdut.xread.xbank}
+    }
+    # level of amp_out above VREF while channel_readout idles, set by its bench
+    variable rest   0
+}
+
+# Node name of a top level: amp, vref or bank.
+proc lull::channel::node {top name} {
+    variable nodes
+    if {![dict exists $nodes $top $name]} {
+        error "unknown top level $top or node $name"
+    }
+    return [dict get $nodes $top $name]
 }
 
 # ---------------------------------------------------------------------------
@@ -72,15 +91,18 @@ proc lull::channel::stop_time {} {
 #   test     1: the sequencer fires the injection instead of the sensor
 #   ripple   square ripple on VDD, volts peak to peak, 20 MHz, no DC part
 #   delay    delay of the ripple's first edge, seconds
-#   top      channel or channel_quiet
+#   top      channel, channel_quiet or channel_readout
 #   save     extra nodes to keep
 #   held     the levels left on the four hold cells by the last acquisition
+#   levels   channel_readout only: amp_out above its rest level while each
+#            cell tracks, volts
 proc lull::channel::body {args} {
     variable cinj
     variable vtph
     variable width
+    variable droop_span
     set options [dict merge {charge 0 phase 3 test 0 ripple 0 delay 0 top channel save {}
-                             held {}} $args]
+                             held {} levels {0 0 0 0}} $args]
     dict with options {}
 
     set lines {}
@@ -111,9 +133,13 @@ proc lull::channel::body {args} {
         }
         lappend lines "xdut  in vtph vtpl ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
         lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel"
-    } else {
+    } elseif {$top eq "channel_quiet"} {
         lappend lines "xdut  ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
         lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel_quiet"
+    } else {
+        lappend lines {*}[readout_drive $levels]
+        lappend lines "xdut  ibias amp_out clk2 clk16 rst start test auto ph0 ph1 ph2"
+        lappend lines "+     busy slot0 slot1 outp outn vref vdd 0 dvdd 0 channel_readout"
     }
     lappend lines "* output pins"
     lappend lines "coutp  outp  0  1p"
@@ -129,6 +155,8 @@ proc lull::channel::body {args} {
     # last acquisition left on them, the idle baseline unless told, and the
     # reference cell from VREF.
     set state [settled $top]
+    set bank [node $top bank]
+    set amp [node $top amp]
     dict for {node level} $state {
         if {![string match *xbank.h* $node]} {
             lappend lines [format ".ic v(%s)=%.9g" $node $level]
@@ -139,24 +167,50 @@ proc lull::channel::body {args} {
         set held [lrepeat 4 $baseline]
     }
     foreach k {0 1 2 3} level $held {
-        lappend lines [format ".ic v(xdut.xback.xbank.h%d)=%.6g" $k $level]
+        lappend lines [format ".ic v(%s.h%d)=%.6g" $bank $k $level]
     }
-    lappend lines [format ".ic v(xdut.xback.xbank.hr)=%.6g" $reference]
+    lappend lines [format ".ic v(%s.hr)=%.6g" $bank $reference]
 
     lappend lines ".control"
-    lappend lines "save outp outn vvdd#branch vdvdd#branch xdut.xback.amp_out [join $save]"
+    lappend lines "save outp outn vvdd#branch vdvdd#branch $amp [join $save]"
     # A 5 ns step limit, because with the 10 ns default 2 of 20 mismatch
     # samples of the pedestal bench stalled at a level shifter's edge.
     lappend lines [format "tran 10n %g 0 5n" [stop_time]]
     lappend lines "let out = v(outp) - v(outn)"
     foreach k {0 1 2 3} {
         lappend lines [format "meas tran sample%d find out at=%g" $k [read_time $k]]
-        lappend lines [format "meas tran amp%d find v(xdut.xback.amp_out) at=%g" $k [sample_time $k]]
+        lappend lines [format "meas tran early%d find out at=%g" $k [expr {[read_time $k] - $droop_span}]]
+        lappend lines [format "meas tran amp%d find v(%s) at=%g" $k $amp [sample_time $k]]
     }
+    lappend lines [format "meas tran common find v(outn) at=%g" [read_time 0]]
     lappend lines [format "meas tran ivdd avg vvdd#branch from=%g to=%g" [edge 0] [stop_time]]
     lappend lines [format "meas tran idvdd avg vdvdd#branch from=%g to=%g" [edge 0] [stop_time]]
     lappend lines ".endc"
     return [join $lines \n]
+}
+
+# The bench's drive of channel_readout: VREF plus the rest level, and while
+# cell k tracks, from 30 ns after the edge that opens cell k - 1, the level
+# of cell k above it, with 5 ns ramps. The source stands for the
+# amplifier's output, so it is stiff.
+proc lull::channel::readout_drive {levels} {
+    variable rest
+    if {[llength $levels] != 4} {
+        error "channel_readout needs four levels, got \"$levels\""
+    }
+    set points [list 0 $rest]
+    set last $rest
+    foreach k {0 1 2 3} level $levels {
+        set level [expr {$rest + $level}]
+        set move [expr {[edge $k] + 30e-9}]
+        lappend points [format %.6g $move] $last [format %.6g [expr {$move + 5e-9}]] $level
+        set last $level
+    }
+    set move [expr {[edge 4] + 30e-9}]
+    lappend points [format %.6g $move] $last [format %.6g [expr {$move + 5e-9}]] $rest
+    return [list "eamp  amp_ref  0  vref  0  1" \
+                 "vamp  amp_src  amp_ref  pwl([join $points])" \
+                 "ramp  amp_src  amp_out  10"]
 }
 
 # A square ripple of the given peak-to-peak level with 1 ns edges, 20 MHz,
@@ -234,18 +288,22 @@ proc lull::channel::controls {path test phase} {
 # Runs
 # ---------------------------------------------------------------------------
 
-# One acquisition: returns a dict with the four samples (V), the amplifier
-# output at the four sample instants (V) and the power (W).
+# One acquisition: returns a dict with the four samples (V), the same
+# droop_span before their read (V), the amplifier output at the four sample
+# instants (V), OUTN at the first read (V) and the power (W).
 proc lull::channel::acquire {name args} {
     set text [lull::sim::deck "acquisition $name" [body {*}$args]]
     set found [lull::sim::values [lull::sim::run $name $text]]
     set samples [lull::sim::pick $found {sample0 sample1 sample2 sample3}]
     set amplifier [lull::sim::pick $found {amp0 amp1 amp2 amp3}]
+    set early [lull::sim::pick $found {early0 early1 early2 early3}]
+    set common [lull::sim::pick $found common]
     lassign [lull::sim::pick $found {ivdd idvdd}] ivdd idvdd
     set vdd [lull::sim::setting vdd]
     set dvdd [lull::sim::setting dvdd]
     set power [expr {-$ivdd * $vdd - $idvdd * $dvdd}]
-    return [dict create samples $samples amplifier $amplifier power $power]
+    return [dict create samples $samples early $early amplifier $amplifier \
+        common $common power $power]
 }
 
 # Node voltages of a top level after a power-up with no clock, found once a
@@ -285,9 +343,13 @@ proc lull::channel::settled {top} {
         lappend lines "xsensor  in  0  sensor"
         lappend lines "xdut  in vtph vtph ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
         lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel"
-    } else {
+    } elseif {$top eq "channel_quiet"} {
         lappend lines "xdut  ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
         lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel_quiet"
+    } else {
+        lappend lines {*}[readout_drive {0 0 0 0}]
+        lappend lines "xdut  ibias amp_out clk2 clk16 rst start test auto ph0 ph1 ph2"
+        lappend lines "+     busy slot0 slot1 outp outn vref vdd 0 dvdd 0 channel_readout"
     }
     lappend lines "coutp  outp  0  1p"
     lappend lines "coutn  outn  0  1p"
@@ -306,7 +368,7 @@ proc lull::channel::settled {top} {
 proc lull::channel::idle {top} {
     set state [settled $top]
     set levels {}
-    foreach node {xdut.xback.amp_out xdut.vref} {
+    foreach node [list [node $top amp] [node $top vref]] {
         if {![dict exists $state $node]} {
             error "the power-up of $top has no level for $node"
         }
@@ -356,7 +418,7 @@ proc lull::channel::tau {name} {
     set text [lull::sim::deck "shaper peaking time $name" [join $lines \n]]
     set found [lull::sim::values [lull::sim::run $name $text]]
     lassign [lull::sim::pick $found {base top peak}] base top peak
-    dict create tau [expr {$peak - $hit}] gain [expr {($top - $base) / 4.0}] hit $hit \
+    dict create tau [expr {$peak - $hit}] gain [expr {($top - $base) / 4.0}] hit $hit base $base \
         shaper [file join $dir $name.shaper] output [file join $dir $name.output]
 }
 
