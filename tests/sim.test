@@ -183,16 +183,25 @@ test schedule-read {sample k is read just before the end of slot k, 4T after it 
 # ---------------------------------------------------------------------------
 
 # power-ups already found, VREF listed ahead of the amplifier output
-set lull::channel::state(powered) {xdut.vref 0.9107 xdut.xback.amp_out 0.8974 xdut.sh_out 0.9107}
-set lull::channel::state(cut) {xdut.vref 0.9107 xdut.sh_out 0.9107}
+set lull::channel::state(channel) {xdut.vref 0.9107 xdut.xback.amp_out 0.8974 xdut.sh_out 0.9107}
+set lull::channel::state(channel_quiet) {xdut.vref 0.9107 xdut.sh_out 0.9107}
+set lull::channel::state(channel_readout) {xdut.vref 0.5 vref 0.9089 amp_out 0.9941 xdut.xback.amp_out 0.7}
 
 test idle-order {the amplifier output comes first, VREF second} -body {
-    lull::channel::idle powered
+    lull::channel::idle channel
 } -result {0.8974 0.9107}
 
+test idle-readout {the readout path alone has both at its top level} -body {
+    lull::channel::idle channel_readout
+} -result {0.9941 0.9089}
+
 test idle-missing {a power-up without the amplifier output is an error} -body {
-    lull::channel::idle cut
-} -returnCodes error -result {the power-up of cut has no level for xdut.xback.amp_out}
+    lull::channel::idle channel_quiet
+} -returnCodes error -result {the power-up of channel_quiet has no level for xdut.xback.amp_out}
+
+test node-top {an unknown top level is an error} -body {
+    lull::channel::node channel_spare amp
+} -returnCodes error -result {unknown top level channel_spare or node amp}
 
 file delete -force $scratch
 cleanupTests
