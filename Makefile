@@ -11,7 +11,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout drc lvs pex plot test demo check crossings ripple-sweep clean
+.PHONY: all rtl layout drc lvs pex plot flow test demo check crossings ripple-sweep clean
 
 all: rtl
 
@@ -52,6 +52,15 @@ pex: layout
 
 plot: layout
 	$(PYTHON) layout/plot_bank.py build/layout/sh_bank.gds doc/sh_bank.png
+
+# ---------------------------------------------------------------------------
+# OpenROAD flow of the sequencer
+# ---------------------------------------------------------------------------
+
+# The sign-off bench outside sign-off, with its figures in the terminal
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(TCLSH) bench/flow.tcl
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
