@@ -759,3 +759,90 @@ The passives against the transistors move the peaking time most, from
 -8% and +6% against typical. The reconstruction takes tau and the
 pedestals at the same corner, so the time and amplitude rows hold there.
 
+
+7 OpenROAD flow of the sequencer
+================================
+
+7.1 Constraints
+---------------
+
+The sequencer goes through the kit's OpenROAD flow scripts for ihp-sg13g2
+(flow/run.sh, ``make flow`` or the bench flow). Synthesis reads the
+SystemVerilog with the flow's own slang front end (SYNTH_HDL_FRONTEND), and
+the RTL is unchanged. CLK16 has a period of 62.5 ns and CLK2 of 500 ns, with
+their rising edges aligned. CLK2 reaches no clock pin, only the D pin of the
+falling-edge register of CLK16, so it is timed there as data from its own
+clock, with half a CLK16 period of setup and of hold.
+
+The inputs arrive 6.25 to 12.5 ns after a CLK16 rising edge (10% to 20% of
+the period) from a kit buffer of drive 4. RST_N is released the same way by
+the chip's reset synchroniser, which gives every async-reset register its
+recovery and removal check at both CLK16 edges. Every output must be stable
+12.5 ns before the next CLK16 rising edge, which leaves a level shifter
+(5 ns at most) and its switch settled by that edge, into 10 fF of a kit
+buffer and its wire. The clock uncertainty is 0.5 ns for setup and 0.1 ns
+for hold, and the derate 5% early and late on cells and nets.
+
+The budgets count from the CLK16 edge at the block's pin, not from the mean
+clock arrival at the registers. The clock tree's latency is 0.4 ns at the
+slow corner, under 1% of the period, so the flow keeps its stock repair
+after the tree and does not read the SDC again there.
+
+7.2 Corners and settings
+------------------------
+
+The flow repairs at both corners, slow (sg13g2_stdcell_slow_1p08V_125C) and
+fast (sg13g2_stdcell_fast_1p32V_m40C), with a hold margin of 0.1 ns. The
+clock tree's clusters hold 8 sinks at most, because the Liberty's fanout
+limit of 8 binds the tree too, with buffers every 100 um. Metal1 to Metal5
+carry tracks of 0.48 um in x and 0.42 um in y, on the cells' grid, and
+global routing takes a layer adjustment of 0.3. The fill has no decap
+cells. The core is sized for 35% of cells, aspect ratio 1, the detailed
+router's seed is 7, and every tool runs on one thread.
+
+After the flow's extraction (OpenRCX, 6_final.spef), flow/timing.tcl times
+the final database once for each corner, with that corner's Liberty alone,
+the same SDC and the 5% derate, and the bench takes the worse slack of the
+two. The router's violations are its final count in the flow's metrics.
+KLayout DRC and the flow's LVS were not run, and the sign-off command does
+not time this block itself.
+
+7.3 Results
+-----------
+
+Bench flow through ``signoff sim signoff/channel.toml flow``, on revision
+c40865c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst setup slack, ns
+     - 17.30
+     - 17.85
+   * - Worst hold slack, ns
+     - 0.367
+     - 0.096
+
+The worst setup path runs from the falling-edge register of trk_ref to its
+port, with 18.75 ns between the falling edge and the output budget. The
+worst hold paths are short register-to-register paths at the fast corner.
+The flow's own final report, with both corners in one session, gives the
+same setup slack and a hold slack of 0.092 ns.
+
+The detailed router leaves 0 violations (38 after its first iteration, 0
+after the fourth). The block has 232 cells, 40 of them registers, with
+3556 um2 of cell area in a core of 8448 um2 and a die of 128.7 um square.
+That run of the bench took 68 s of CPU time, and three runs took 53 to
+68 s, against 6 minutes planned.
+
+7.4 Dummy loads without parasitics
+----------------------------------
+
+The first count of drivers without parasitics found three, the dummy loads
+that the clock tree builder adds to balance its branches. Their outputs
+drive no net, so no extraction can annotate them. flow/timing.tcl now counts
+only the drivers of a net, and any such driver without parasitics fails the
+bench.
