@@ -11,7 +11,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout drc lvs pex plot flow test demo check crossings ripple-sweep clean
+.PHONY: all rtl layout drc lvs pex plot flow test logic demo check crossings ripple-sweep clean
 
 all: rtl
 
@@ -68,6 +68,11 @@ flow:
 
 test:
 	$(TCLSH) tests/all.tcl
+
+# The sequencer's bench and reset test in Icarus, the logic bench of sign-off
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(TCLSH) bench/logic.tcl
 
 demo: all layout
 	$(SIGNOFF) sim signoff/channel.toml acquire --corner typical
