@@ -374,6 +374,81 @@ takes START on the next one. The first benches raised START around the
 second edge after reset, so the acquisition never started. START is now held
 over the edge at 1 us, and E0 is that edge.
 
+3.5 Sequencer bench and reset test
+----------------------------------
+
+Two Icarus benches judge the sequencer, run by ``make logic`` and by the
+sign-off bench logic. The first, bench/logic_tb.sv, drives the channel model
+with the sequencer inside it through 23 acquisitions and 3 acquisitions cut
+by RST_N. It logs the time of every change of the sequencer's outputs and
+judges each edge against the CLK2 edges E0 to E40 of its acquisition, within
+1 ns. The checks are listed below.
+
+* BUSY rises once at E0 and falls at E8, or at E40 in test mode.
+* Cell k tracks from half a CLK16 period after Ek until Ek+1, and the
+  reference cell from E0 until E4.
+* rd[k] and rd_ref close two CLK16 periods into slot k and open at its end,
+  each sample is read 4T after it was taken, and SLOT shows k through the
+  slot.
+* Both buses are reset for one CLK16 period, from half a period after the
+  outgoing switch opens until half a period before the incoming cell closes.
+* inj rises (k + 1/2) x 62.5 ns after S1 for PHASE 0 to 7, and for nine AUTO
+  acquisitions after a reset, which give k = 0 to 7 and then 0 with a plain
+  acquisition among them. It falls at E8, and BUSY falls 16 us later.
+* START held high through BUSY, in a plain and in a test acquisition, starts
+  nothing.
+* RST_N low while S2 is tracked, in slot 1 of a test acquisition and in the
+  decay after an injection opens every switch, resets the buses and returns
+  inj in the time step of its falling edge. Nothing else moves until it
+  rises.
+* After the release, START is first taken at the CLK2 edge after the one
+  that locks the sequencer, which is the first edge with a CLK16 falling
+  edge between the release and it while CLK2 is low. It is checked with the
+  release while CLK2 is high, while it is low, and 20 ns before an edge.
+* One time step after every change, no output is unknown, one cell at most
+  tracks and one is read, rd_ref goes with rd, no cell is read during a bus
+  reset or while one tracks, SLOT is the cell read, no switch is closed
+  outside BUSY, and fast_start is the complement of RST_N.
+* OUTP - OUTN lies within 20 mV of 0 while idle and at the end of each bus
+  reset. For a 4 fC hit 100 ns before S0 it lies 0.1 to 3 times 4 fC x
+  67.2 mV/fC above the pedestal in each slot.
+
+The second, bench/reset_tb.sv, runs eight sequencers side by side. They
+start from power-on, with clocks running and with clocks stopped, and from a
+reset in the middle of an acquisition, of a readout and of a test
+acquisition, each with the clocks running and with the clocks stopped from
+100 ns before the reset until 900 ns after its release. Every output bit is
+tested with $isunknown at each change and one time step after every clock
+and RST_N edge, from the first reset to the end of the run. At power-on
+RST_N is unknown and is then driven low, as a driven pin is. Held at 0 from
+time zero, it gives the flops no edge, and with no clock they stay unknown.
+
+Both benches pass. The bench makes 8534 checks with no failure, and the
+reset test 10604 with no unknown output (``make logic`` and ``signoff sim
+signoff/channel.toml logic``). These counts were taken with a stand-in for
+the channel model that holds 67.2 mV/fC times the charge, so the output
+checks have yet to run on the real-number model. The planted fault, an
+injection one CLK16 period late, fails 36 checks (``signoff run
+signoff/channel.toml --only faults``). Of 24 changes made by hand to the
+RTL, the two benches failed on 22. The two others, fast_start gated with
+not BUSY and a synchronous reset of the rising-edge flops of the two-edge
+outputs, leave every output as it was in these runs.
+
+No fault was found in the RTL. The AUTO walk steps on every test
+acquisition, with AUTO high or low, so it starts from k = 0 only after a
+reset. The bus reset of the acquisition ends at E4 and that of slot 0 starts
+half a CLK16 period later, so the buses float for 31.25 ns there as at every
+break.
+
+Two faults of the bench were met on the way. The first run gave 688
+unknown outputs where every output was known, because $isunknown in
+Icarus 13 can find an unknown bit in a concatenation of known vectors. Each
+vector is now tested on its own. The hit then read 0 V over its pedestal in
+every slot, because a variable declared with a value in the bench's static
+initial block took that value once at time zero. It is now assigned where
+it is used, and the bench refuses a compile log that warns of a static
+initialisation, or that says Icarus left a construct out.
+
 4 Simulation
 ============
 

@@ -90,10 +90,13 @@ crossings of the corners, and `make ripple-sweep` runs the ripple row at
 every 5 ns step of the ripple's phase. .ci/run prints its elapsed time and
 the CPU time of all that it ran, which must stay under 120 minutes.
 
-Two faults are planted by sign-off in a copy of the project: the shield
+Three faults are planted by sign-off in a copy of the project: the shield
 divider connected end for end (tests/faults/shield_taps_reversed.patch),
-which fails csa_exponential, and the bank's dummies wired to the phase of
-their own switch (tests/faults/dummy_phase.patch), which fails LVS.
+which fails csa_exponential, the bank's dummies wired to the phase of their
+own switch (tests/faults/dummy_phase.patch), which fails LVS, and the test
+pulse fired one CLK16 period late
+(tests/faults/injection_phase_off_by_one.patch), which fails logic_bench.
+`make logic` runs the sequencer's bench and reset test in Icarus.
 
 ## Layout of the repository
 
