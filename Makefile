@@ -7,11 +7,12 @@ TCLSH    ?= tclsh
 IVERILOG ?= iverilog
 MAGIC    ?= magic
 PYTHON   ?= $(PYTHON_EXE)
+GNUPLOT  ?= gnuplot
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout drc lvs pex plot flow test logic demo check crossings ripple-sweep clean
+.PHONY: all rtl layout drc lvs pex plot flow test logic demo check crossings ripple-sweep records curves clean
 
 all: rtl
 
@@ -109,6 +110,30 @@ ripple-sweep: all layout
 	mkdir -p build/sweep
 	RIPPLE_SHIFTS=10 $(SIGNOFF) sim signoff/channel.toml ripple > build/sweep/ripple.txt
 	cat build/sweep/ripple.txt
+
+# Long records through the model and the datasheet's curves. Each bench's
+# run folder is emptied by its next run, so what the records need is copied
+# out after each.
+RUNS := build/signoff/channel.sim
+
+records: all layout
+	rm -rf build/records
+	mkdir -p build/records
+	$(SIGNOFF) sim signoff/channel.toml model --corner typical
+	cp $(RUNS).model/spec/model/typical/model.params build/records/typical.params
+	cp $(RUNS).model/spec/model/typical/command.log build/records/model.log
+	cp $(RUNS).model/spec/model/typical/shaper.output build/records/pulse.txt
+	$(SIGNOFF) sim signoff/channel.toml reconstruct --corner typical
+	cp $(RUNS).reconstruct/spec/reconstruct/typical/command.log build/records/reconstruct.log
+	$(SIGNOFF) sim signoff/channel.toml noise --corner slow_cold --at temp=85
+	cp $(RUNS).noise/spec/noise/slow_cold*/covariance.txt build/records/covariance.txt
+	cp $(RUNS).noise/spec/noise/slow_cold*/command.log build/records/noise.log
+	$(SIGNOFF) sim signoff/channel.toml model --corner slow_cold --at temp=85
+	cp $(RUNS).model/spec/model/slow_cold*/model.params build/records/noise.params
+	$(TCLSH) sweep/records.tcl build/records | tee build/records/summary.txt
+
+curves:
+	$(GNUPLOT) -e "records='build/records'" doc/curves.gp
 
 clean:
 	rm -rf build

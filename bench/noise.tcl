@@ -42,7 +42,14 @@ lull::sim::figure enc_e $worst
 
 # Breakdown at the worst phase through the same covariance and weights.
 # The squares of the parts add up to enc_e.
-lassign [lindex $inputs [lsearch -exact -real $results $worst]] samples gain path
+set worst_phase [lsearch -exact -real $results $worst]
+lassign [lindex $inputs $worst_phase] samples gain path
+
+# The worst phase's covariance, for the noise Monte Carlo of the model
+set lags [lull::noise::covariance [lull::noise::read_spectrum [dict get $spectra spectrum]] $period 4]
+set rows [lull::noise::matrix $lags -hold [list $hold $hold $hold $hold] -reference $hold \
+    -buffer [expr {[dict get $spectra buffer] / $path ** 2}] -celsius $celsius]
+lull::noise::write_matrix [file join [lull::sim::folder] covariance.txt] $worst_phase $worst $gain $rows
 set groups {
     line        {\.xcsa\.xcore\.xrf\d+\.}
     divider     {\.xcsa\.xcore\.xrd\d+\.}

@@ -425,9 +425,8 @@ time zero, it gives the flops no edge, and with no clock they stay unknown.
 
 Both benches pass. The bench makes 8534 checks with no failure, and the
 reset test 10604 with no unknown output (``make logic`` and ``signoff sim
-signoff/channel.toml logic``). These counts were taken with a stand-in for
-the channel model that holds 67.2 mV/fC times the charge, so the output
-checks have yet to run on the real-number model. The planted fault, an
+signoff/channel.toml logic``), with the real-number model of
+model/channel.sv and its typical parameters built in. The planted fault, an
 injection one CLK16 period late, fails 36 checks (``signoff run
 signoff/channel.toml --only faults``). Of 24 changes made by hand to the
 RTL, the two benches failed on 22. The two others, fast_start gated with
@@ -921,3 +920,57 @@ that the clock tree builder adds to balance its branches. Their outputs
 drive no net, so no extraction can annotate them. flow/timing.tcl now counts
 only the drivers of a net, and any such driver without parasitics fails the
 bench.
+
+8 Real-number model
+===================
+
+8.1 Path gain read low with every cell moved
+--------------------------------------------
+
+The first readout run moved the amplifier output 0.25 V for all four cells
+at once and took each cell's path gain from its own sample. The gains came
+out at 0.899 to 0.925, against 0.927 and 0.916 seen at S2 and S3 in the whole
+channel, and the model read the 4 fC peak 2.07% low at typical. The
+reference bus showed why. At the read of slot 2 the reference cell stood
+7.0 mV above its rest level with all four cells moved, and 2.4 mV above it
+in the whole channel, where only S2 and S3 carried the pulse. The reference
+cell takes up about 0.9% of every sample read before it, so a sample's
+output depends on the cells read earlier. The readout run now moves one
+cell at a time in four runs, and the path is a 4 x 4 matrix whose diagonal
+is each cell's gain (0.925 at typical) and whose other terms are that
+crosstalk (-0.8 to -1.0% for earlier cells, under 0.05% for later ones).
+The model then read the peak 0.17% low at typical, 0.18% at slow_cold and
+0.08% at fast_hot (signoff sim, bench model, schematic bank). The crosstalk
+was in the transistor runs all along, and the rows of the reconstruct bench
+include it.
+
+8.2 Rest levels of the block runs
+---------------------------------
+
+The first amplifier run held its input at VREF, and the readout run drove
+the cells at the level that this gave. The pedestals read -13 mV, while the
+whole channel's read 76 to 78 mV, because there the sensor's leakage through
+Rf lifts the shaper output 25 mV above VREF and the amplifier output 88 mV
+above it. The amplifier run now starts from the shaper's rest level of the
+shaper run, and the readout run from the amplifier's rest level of the
+amplifier run, so the pedestals are taken at the channel's own operating
+point.
+
+8.3 Faults that the model follows
+---------------------------------
+
+The model takes the peaking time, the shaper's gain and the readout path
+from the circuit it is compared with, so a fault in one block moves the
+model with it. The integrating capacitor of the shaper drawn at 28.2 um a
+side instead of 18.2 um moved the peaking time from 545 to 777 ns, and the
+model still agreed within 0.13% at typical. Rpz drawn twice as long moved
+it to 524 ns, with 0.45%. Both faults leave a pulse whose reconstruction at
+phase 3 hardly depends on its exact shape. The capacitor drawn at 8.2 um
+instead gave a peaking time of 305 ns and 3.35%, which fails model_agreement
+by too little to serve as a planted fault. The planted circuit fault of the
+model is therefore the shaper's integrating resistor drawn 160 um long
+instead of 1600 um, a dropped zero (tests/faults/shaper_ri_short.patch). It
+moves the model's peaking time to 128 ns and its shaper gain from 0.39 to
+0.77, and the model then reads the peak 21.2% away from the transistors at
+typical (each run above with signoff sim, bench model, on a copy with the
+fault applied).

@@ -417,4 +417,146 @@ proc ::lull::noise::contributions {grouped args} {
     return $result
 }
 
+# ---------------------------------------------------------------------------
+# Covariance file
+# ---------------------------------------------------------------------------
+
+# Writes the covariance of the held samples at one phase (V^2 at the
+# amplifier output), with the phase, its estimate (electrons) and the
+# sample gain (V per electron at the amplifier output).
+proc ::lull::noise::write_matrix {path phase enc gain rows} {
+    if {[llength $rows] != 4 || [llength [concat {*}$rows]] != 16} {
+        return -code error -errorcode {LULL NOISE COUNT} \
+            "a covariance needs four rows of four, got \"$rows\""
+    }
+    set lines [list "# written by the noise bench, lib/noise.tcl"]
+    lappend lines "phase $phase" [format "enc_e %.9g" $enc] [format "gain_v_e %.9g" $gain]
+    foreach row $rows {
+        lappend lines [join [concat row [lmap value $row {format %.9e $value}]]]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Reads that file back as a dict of phase, enc, gain and rows. Every key must
+# be there once and the matrix must be symmetric.
+proc ::lull::noise::read_matrix {path} {
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    set found [dict create rows {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set key [lindex $line 0]
+        set values [lrange $line 1 end]
+        foreach value $values {
+            if {![IsFinite $value]} {
+                return -code error -errorcode {LULL NOISE FORMAT} \
+                    "$path line $number: not a number in \"$line\""
+            }
+        }
+        switch -- $key {
+            phase - enc_e - gain_v_e {
+                if {[llength $values] != 1 || [dict exists $found $key]} {
+                    return -code error -errorcode {LULL NOISE FORMAT} \
+                        "$path line $number: one $key is needed, got \"$line\""
+                }
+                dict set found $key [lindex $values 0]
+            }
+            row {
+                if {[llength $values] != 4} {
+                    return -code error -errorcode {LULL NOISE FORMAT} \
+                        "$path line $number: a row needs four values"
+                }
+                dict lappend found rows $values
+            }
+            default {
+                return -code error -errorcode {LULL NOISE FORMAT} \
+                    "$path line $number: unknown key $key"
+            }
+        }
+    }
+    foreach key {phase enc_e gain_v_e} {
+        if {![dict exists $found $key]} {
+            return -code error -errorcode {LULL NOISE FORMAT} "$path has no $key"
+        }
+    }
+    set rows [dict get $found rows]
+    if {[llength $rows] != 4} {
+        return -code error -errorcode {LULL NOISE FORMAT} \
+            "$path has [llength $rows] rows, not 4"
+    }
+    for {set i 0} {$i < 4} {incr i} {
+        for {set j 0} {$j < $i} {incr j} {
+            set a [lindex $rows $i $j]
+            set b [lindex $rows $j $i]
+            if {abs($a - $b) > 1e-9 * (abs($a) + abs($b))} {
+                return -code error -errorcode {LULL NOISE VALUE} \
+                    "$path is not symmetric at row $i, column $j"
+            }
+        }
+    }
+    dict create phase [dict get $found phase] enc [dict get $found enc_e] \
+        gain [dict get $found gain_v_e] rows $rows
+}
+
+# ---------------------------------------------------------------------------
+# Correlated draws
+# ---------------------------------------------------------------------------
+
+# count draws of four values whose covariance is rows, from a Cholesky
+# factor and Box-Muller normals on Tcl's generator seeded with seed.
+proc ::lull::noise::draws {rows count seed} {
+    set size [llength $rows]
+    set factor {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row [lrepeat $size 0.0]
+        for {set j 0} {$j <= $i} {incr j} {
+            set sum [lindex $rows $i $j]
+            set other [expr {$j == $i ? $row : [lindex $factor $j]}]
+            for {set k 0} {$k < $j} {incr k} {
+                set sum [expr {$sum - [lindex $row $k] * [lindex $other $k]}]
+            }
+            if {$i == $j} {
+                if {$sum <= 0} {
+                    return -code error -errorcode {LULL NOISE VALUE} \
+                        "the covariance is not positive definite"
+                }
+                lset row $j [expr {sqrt($sum)}]
+            } else {
+                lset row $j [expr {$sum / [lindex $factor $j $j]}]
+            }
+        }
+        lappend factor $row
+    }
+    expr {srand($seed)}
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        set normals {}
+        for {set i 0} {$i < $size} {incr i} {
+            set u [expr {1.0 - rand()}]
+            lappend normals [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
+        }
+        set draw {}
+        for {set i 0} {$i < $size} {incr i} {
+            set sum 0.0
+            for {set j 0} {$j <= $i} {incr j} {
+                set sum [expr {$sum + [lindex $factor $i $j] * [lindex $normals $j]}]
+            }
+            lappend draw $sum
+        }
+        lappend result $draw
+    }
+    return $result
+}
+
 package provide lull::noise 1.0

@@ -227,5 +227,66 @@ test noise-4.6 "contributions need samples" -body {
     ::lull::noise::contributions {} -tau 530e-9 -gain 1e-5
 } -returnCodes error -result "missing option -samples"
 
+# ---------------------------------------------------------------------------
+# Covariance file and correlated draws
+# ---------------------------------------------------------------------------
+
+test matrix-read {a written covariance reads back} -body {
+    set path [file join $scratch round.txt]
+    set rows {{4e-8 1e-8 0 0} {1e-8 4e-8 1e-8 0} {0 1e-8 4e-8 1e-8} {0 0 1e-8 4e-8}}
+    ::lull::noise::write_matrix $path 5 212.25 1.6e-5 $rows
+    set found [::lull::noise::read_matrix $path]
+    list [dict get $found phase] [dict get $found enc] [dict get $found gain] \
+        [lmap row [dict get $found rows] {lmap value $row {format %.1e $value}}]
+} -result {5 212.25 1.6e-05 {{4.0e-08 1.0e-08 0.0e+00 0.0e+00} {1.0e-08 4.0e-08 1.0e-08 0.0e+00} {0.0e+00 1.0e-08 4.0e-08 1.0e-08} {0.0e+00 0.0e+00 1.0e-08 4.0e-08}}}
+
+test matrix-known {the known case's file} -body {
+    set found [::lull::noise::read_matrix [file join $cases covariance_known.txt]]
+    list [dict get $found phase] [lindex [dict get $found rows] 1 2]
+} -result {2 1e-8}
+
+test matrix-asymmetric {an asymmetric matrix fails} -body {
+    ::lull::noise::read_matrix [file join $cases covariance_asymmetric.txt]
+} -returnCodes error -match glob -result {*not symmetric at row 1, column 0}
+
+test matrix-no-gain {a file without the gain fails} -body {
+    ::lull::noise::read_matrix [file join $cases covariance_no_gain.txt]
+} -returnCodes error -match glob -result {*has no gain_v_e}
+
+test matrix-garbled {a value that is not a number fails} -body {
+    ::lull::noise::read_matrix [file join $cases covariance_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test matrix-missing {a missing file fails} -body {
+    ::lull::noise::read_matrix [file join $cases no_such_covariance.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+# The sample covariance of 20000 draws is within 5% of the diagonal and of
+# the one off-diagonal element that is not zero, and the draws repeat with
+# their seed.
+test draws-covariance {draws follow their covariance} -body {
+    set rows {{4.0 2.0 0 0} {2.0 4.0 0 0} {0 0 1.0 0} {0 0 0 9.0}}
+    set draws [::lull::noise::draws $rows 20000 11]
+    set sums [lrepeat 4 [lrepeat 4 0.0]]
+    foreach draw $draws {
+        for {set i 0} {$i < 4} {incr i} {
+            for {set j 0} {$j < 4} {incr j} {
+                lset sums $i $j [expr {[lindex $sums $i $j] + [lindex $draw $i] * [lindex $draw $j]}]
+            }
+        }
+    }
+    set result {}
+    foreach {i j} {0 0 1 1 2 2 3 3 0 1} {
+        set estimate [expr {[lindex $sums $i $j] / 20000.0}]
+        lappend result [expr {abs($estimate / [lindex $rows $i $j] - 1) < 0.05}]
+    }
+    lappend result [expr {abs([lindex $sums 2 3] / 20000.0) < 0.1}]
+    lappend result [expr {[::lull::noise::draws $rows 3 11] eq [lrange $draws 0 2]}]
+} -result {1 1 1 1 1 1 1}
+
+test draws-indefinite {a matrix that is not positive definite fails} -body {
+    ::lull::noise::draws {{1 2 0 0} {2 1 0 0} {0 0 1 0} {0 0 0 1}} 10 1
+} -returnCodes error -result {the covariance is not positive definite}
+
 file delete -force $scratch
 cleanupTests
