@@ -130,7 +130,8 @@ records: all layout
 	cp $(RUNS).noise/spec/noise/slow_cold*/command.log build/records/noise.log
 	$(SIGNOFF) sim signoff/channel.toml model --corner slow_cold --at temp=85
 	cp $(RUNS).model/spec/model/slow_cold*/model.params build/records/noise.params
-	$(TCLSH) sweep/records.tcl build/records | tee build/records/summary.txt
+	$(TCLSH) sweep/records.tcl build/records > build/records/summary.txt
+	cat build/records/summary.txt
 
 curves:
 	$(GNUPLOT) -e "records='build/records'" doc/curves.gp

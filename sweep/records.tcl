@@ -189,7 +189,7 @@ set rows [lmap phase {0 1 2 3 4 5 6 7} {
 }]
 table [file join $folder time_transistors.txt] "delay_after_s1_ns time_error_ns, reconstruct bench, typical" $rows
 set rows {}
-foreach {label charge} {0.5 0.5 1 1 2 2 5 5 10 10} {
+foreach {label charge} {0p5 0.5 1 1 2 2 5 5 10 10} {
     foreach phase {1 5} {
         lappend rows [list $charge [lull::sim::pick $reconstruct amplitude_error_q${label}_p${phase}_pct]]
     }
