@@ -967,10 +967,14 @@ model still agreed within 0.13% at typical. Rpz drawn twice as long moved
 it to 524 ns, with 0.45%. Both faults leave a pulse whose reconstruction at
 phase 3 hardly depends on its exact shape. The capacitor drawn at 8.2 um
 instead gave a peaking time of 305 ns and 3.35%, which fails model_agreement
-by too little to serve as a planted fault. The planted circuit fault of the
-model is therefore the shaper's integrating resistor drawn 160 um long
-instead of 1600 um, a dropped zero (tests/faults/shaper_ri_short.patch). It
-moves the model's peaking time to 128 ns and its shaper gain from 0.39 to
-0.77, and the model then reads the peak 21.2% away from the transistors at
-typical (each run above with signoff sim, bench model, on a copy with the
-fault applied).
+by too little to serve as a planted fault. A resistor of 160 um instead of
+1600 um, a dropped zero, moved the peaking time to 128 ns and the model 21.2%
+away at typical, but at fast_hot the pulse had all but ended by S3 and the
+reconstruction refused the model's own samples (eta -1.1), so the bench
+failed without a figure and sign-off did not count the fault as caught. The
+planted circuit fault of the model is therefore the resistor drawn 600 um
+long, its first digit dropped (tests/faults/shaper_ri_digit.patch). It moves
+the model's peaking time to 301 ns at typical, 375 ns at slow_cold and
+232 ns at fast_hot, and the model then reads the peak 4.06%, 4.57% and
+1.51% away from the transistors (each run with signoff sim, bench model, on
+a copy with the fault applied). model_agreement fails at two corners.
