@@ -96,7 +96,7 @@ high is ignored.
 -----------
 
 Cell k is read in slot k, from E(4 + k) to E(5 + k), so every sample is read
-4T after it was taken and droops alike. Each slot is break-before-make: the
+4T after it was taken and droops alike. Each slot is break-before-make. The
 outgoing switch opens at the slot's first edge, both buses are reset to
 VREF for one CLK16 period starting half a period later, and the incoming
 cell and the reference cell are connected two CLK16 periods into the slot.
@@ -153,3 +153,552 @@ reconstruction's noise. No trim is applied.
    set result [lull::reconstruct::pulse $samples $pedestals 545e-9 500e-9]
    dict get $result amplitude   ;# volts at OUTP - OUTN
    dict get $result time        ;# seconds after S1
+
+5 Electrical characteristics
+============================
+
+The table below gives every row of the sign-off table with its limit and
+its figure at the three corners, typical (tt, 3.3 V, 27 C), slow_cold (ss,
+3.0 V, -20 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case
+passives). Every figure comes from one run of ``signoff run
+signoff/channel.toml`` by .ci/run on a clean clone of revision 2f68e41,
+which took 1060 s and 95.8 CPU-minutes on 8 cores. The sample-and-hold bank
+is simulated as drawn and extracted (capacitance only) in every
+whole-channel row, and every other block from its schematic with estimated
+wire loads. A dash marks a corner at which the row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 18 14 12 12 8
+
+   * - Row
+     - Limit (at most unless named)
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+     - Bench
+   * - function_typical
+     - 3.6 to 4.4 fC
+     - 3.99
+     - –
+     - –
+     - extracted bank
+     - acquire
+   * - function
+     - 3.0 to 5.0 fC
+     - 3.99
+     - 3.94
+     - 3.91
+     - extracted bank
+     - acquire
+   * - amplitude_error
+     - 3 %
+     - 0.26
+     - 0.24
+     - 0.56
+     - extracted bank
+     - reconstruct
+   * - arrival_time
+     - 20 ns rms
+     - 4.10
+     - 3.51
+     - 7.06
+     - extracted bank
+     - reconstruct
+   * - noise
+     - 250 e
+     - –
+     - 238.8 (85 C)
+     - –
+     - extracted bank, estimate
+     - noise
+   * - pedestal_spread
+     - 2 mV
+     - 0.41 (worst of 20 samples)
+     - –
+     - –
+     - extracted bank
+     - pedestal
+   * - ripple
+     - 200 e
+     - 47.6
+     - 40.8
+     - 61.1
+     - extracted bank
+     - ripple
+   * - test_steps
+     - 15 ns
+     - 1.96
+     - 1.79
+     - 3.33
+     - extracted bank
+     - testmode
+   * - test_monotonic
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted bank
+     - testmode
+   * - power
+     - 3 mW
+     - 2.66
+     - –
+     - –
+     - extracted bank
+     - acquire
+   * - csa_stability
+     - 60 deg at least
+     - 64.9
+     - 65.4
+     - 65.9
+     - schematic
+     - csa_loop
+   * - amp_stability
+     - 60 deg at least
+     - 76.4
+     - 78.4
+     - 74.5
+     - schematic
+     - amp_loop
+   * - vref_stability
+     - 60 deg at least
+     - 67.0
+     - 68.7
+     - 64.2
+     - schematic
+     - vref_loop
+   * - startup
+     - 20 us
+     - 6.25
+     - 8.66
+     - 2.93
+     - extracted bank
+     - powerup
+   * - model_agreement
+     - 3 %
+     - 0.17
+     - 0.18
+     - 0.08
+     - model against extracted bank
+     - model
+   * - logic_bench
+     - 0
+     - 0 (8534 checks)
+     - –
+     - –
+     - RTL
+     - logic
+   * - logic_reset
+     - 0
+     - 0 (10604 checks)
+     - –
+     - –
+     - RTL
+     - logic
+   * - setup_slack
+     - 0 ns at least
+     - 17.30 (worst of slow and fast)
+     - –
+     - –
+     - routed layout
+     - flow
+   * - hold_slack
+     - 0 ns at least
+     - 0.096 (worst of slow and fast)
+     - –
+     - –
+     - routed layout
+     - flow
+   * - route_violations
+     - 0
+     - 0
+     - –
+     - –
+     - routed layout
+     - flow
+   * - recovery
+     - 3 %
+     - 0.001
+     - 0.054
+     - 0.053
+     - extracted bank
+     - recovery
+   * - peaking_time
+     - 400 ns at least
+     - 545
+     - 688
+     - 412
+     - schematic
+     - tau
+   * - pulse_residue
+     - 5 %
+     - 2.46
+     - 1.66
+     - 4.02
+     - schematic
+     - tau
+   * - csa_exponential
+     - 2 %
+     - 0.75
+     - 0.50
+     - 1.13
+     - schematic
+     - csa_step
+   * - shifter_delay
+     - 5 ns
+     - 0.92
+     - 1.24
+     - 0.77
+     - schematic
+     - shifter
+   * - shifter_skew
+     - 0.5 ns
+     - 0.127
+     - 0.104
+     - 0.153
+     - schematic
+     - shifter
+   * - reruns_* (8 benches)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted bank
+     - each bench
+
+The rows from recovery down are the project's own. The held-peak gain
+(OUTP - OUTN, reconstructed peak over charge, fitted at 4 fC by the
+reconstruct bench) is 67.2 mV/fC at typical, the datasheet gain of the
+function rows, 66.3 mV/fC at slow_cold and 65.9 mV/fC at fast_hot.
+Stretch rows gate nothing. The arrival-time stretch row (8 ns) is met with
+7.06 ns at fast_hot, and the noise stretch row (150 e) is not, with 238.8 e.
+
+6 Noise estimate
+================
+
+ngspice's transient analysis is noiseless, so the noise row is an estimate,
+made by the noise bench at slow_cold and 85 C. .noise of the CSA, shaper and
+amplifier, with the sensor's 1 nA leakage as a diode and every resistor
+noisy, gives the one-sided spectrum S(f) at the amplifier output. Its
+covariance between sample instants kT apart, the integral of
+S(f) cos(2 pi f kT) over f for k = 0 to 3, forms a 4 x 4 matrix. The kT/C of
+the 1 pF hold capacitors and the buffer's integrated noise are added on its
+diagonal, and the reference capacitor's kT/C in every element, because one
+held reference is subtracted from all four samples. The matrix is weighted
+by the partial derivatives of the reconstructed peak with respect to A0 to
+A3 and converted to electrons with the gain of a 4 fC run at the same
+corner and phase. The worst of the eight phases is the figure.
+
+The worst phase is phase 7, 238.8 e, and phase 0 gives 202.9 e. The
+contributions at phase 7, through the same covariance and weights, are given
+below (noise bench, CI run of section 5). They add in quadrature to the
+bench's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Source
+     - Electrons rms, phase 7
+   * - Rf line, 16 segments
+     - 206.6
+   * - Sensor leakage, 1 nA
+     - 73.6
+   * - Amplifier
+     - 59.1
+   * - CSA input device
+     - 35.4
+   * - Shaper
+     - 35.3
+   * - VREF buffer
+     - 30.3
+   * - CSA folding source
+     - 28.8
+   * - CSA, other devices
+     - 26.0
+   * - Output buffer
+     - 16.3
+   * - Bias
+     - 10.7
+   * - kT/C, hold and reference
+     - 9.1
+   * - Shield divider
+     - 3.5
+   * - Total
+     - 238.8
+
+The noise Monte Carlo of ``make records`` checks the noise code. It adds
+2000 seeded draws of the worst phase's covariance to the levels that the
+model's four cells take for a 4 fC hit, and reconstructs each. Its rms is
+230.9 e against the estimate's 238.8 e, 3.3% lower, about twice the
+Monte Carlo's standard error of 1.6% (model with the parameters of the model
+bench at slow_cold and 85 C, revision 2c87869).
+
+7 Real-number model
+===================
+
+7.1 Equations
+-------------
+
+model/channel.sv is a real-number model of the whole channel that runs in
+Icarus around rtl/sequencer.sv itself. A hit of charge Q at time t0 (fC),
+from the sensor input or from the injection switch, gives
+
+::
+
+    CSA         v_csa(t) = Q G_csa tau_f / (tau_f - tau_r) (exp(-t'/tau_f) - exp(-t'/tau_r)),  t' = t - t0
+    shaper      v_sh(t)  = Q G_csa g_sh e h(t'),  h = (t/tau) exp(-t/tau) convolved with the rise pole tau_r
+    amplifier   v_amp(t) = G_amp v_sh(t - d_amp)
+    cell k      H_k      = v_amp at the falling edge of the sequencer's own trk[k]
+    slot k      OUTP - OUTN = P_k + sum_j M_kj H_j + droop (t - t_read)
+
+The pole-zero network is taken as ideal, so the CR-RC sees the CSA's rising
+step and the decay appears at the CSA output only. The injection switch
+puts Cinj (VTPH - VTPL) on the input when it falls to VTPL and takes it
+back when it returns. OUTP - OUTN is zero while the buses are reset or no
+cell is connected, and t_read is 10 ns before the end of the slot, where the
+benches read. M is the readout path. Its diagonal holds each cell's path
+gain, and the other terms are the crosstalk through the buses, mainly the
+reference cell taking up about 0.9% of every sample read before it (design
+notes, sections 5.3 and 8.1).
+
+7.2 Parameters
+--------------
+
+Each parameter is measured by the model bench at the corner of the
+comparison, each from its own block's run, never from the whole-channel run
+it is compared with. The table gives the source and the values of the CI
+run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 36 12 12 12
+
+   * - Parameter
+     - Unit
+     - Block run of the model bench
+     - typical
+     - slow_cold
+     - fast_hot
+   * - G_csa, CSA step
+     - mV/fC
+     - CSA with the shaper as load, 4 fC, exponential fit from 20 ns to 2 us extrapolated to the hit
+     - 46.27
+     - 42.49
+     - 50.68
+   * - tau_r, CSA rise
+     - ns
+     - same run, 10 to 90% rise over ln 9
+     - 2.34
+     - 2.13
+     - 2.74
+   * - tau_f, CSA decay
+     - us
+     - same run, the fit's time constant
+     - 1.084
+     - 1.641
+     - 0.649
+   * - tau, peaking time
+     - ns
+     - CSA and shaper with the amplifier as load, 4 fC, peak of the shaper output
+     - 544.9
+     - 687.9
+     - 412.3
+   * - g_sh, shaper gain
+     - –
+     - same run, shaper peak over G_csa Q
+     - 0.395
+     - 0.422
+     - 0.355
+   * - G_amp, amplifier gain
+     - –
+     - amplifier with 1 pF load, 50 mV ramp from the shaper's rest level
+     - 3.994
+     - 3.994
+     - 3.998
+   * - d_amp, amplifier latency
+     - ns
+     - same run, lag behind the ramp
+     - 4.03
+     - 4.09
+     - 4.06
+   * - M_kk, path gain
+     - –
+     - readout path alone, one run a cell moved 0.25 V
+     - 0.9247 to 0.9250
+     - 0.9297 to 0.9302
+     - 0.9174 to 0.9181
+   * - M_kj, cell read earlier
+     - %
+     - same runs
+     - -0.82 to -0.94
+     - -0.77 to -0.87
+     - -0.87 to -1.01
+   * - M_kj, cell read later
+     - %
+     - same runs
+     - 0.00 to 0.03
+     - -0.01 to 0.01
+     - 0.00 to 0.04
+   * - P_k, pedestals
+     - mV
+     - readout path alone at the amplifier's rest level
+     - 75.5 to 78.0
+     - 120.4 to 124.3
+     - 17.9 to 18.8
+   * - droop
+     - mV/us
+     - readout runs, slope over the last 200 ns of the slot
+     - -0.001
+     - -0.002
+     - 0.045
+   * - Cinj
+     - fF
+     - as drawn, not measured
+     - 10
+     - 10
+     - 10
+
+7.3 Agreement
+-------------
+
+The model bench writes these parameters into its run folder, runs the model
+for 4 fC at phase 3, runs the whole channel for the same hit, and
+reconstructs both with lib/reconstruct.tcl, with the same tau and each with
+its own pedestals. model_agreement is the difference of the two peaks as a
+percentage of the transistors'. It is 0.17% at typical, 0.18% at slow_cold and 0.08% at fast_hot, with
+the model low at each (section 5). The planted fault
+of the shaper's integrating resistor drawn 600 um long instead of 1600 um
+moves the model's peaking time and fails the row at typical and slow_cold.
+
+7.4 Long records
+----------------
+
+The records below ran through the model with ``make records`` at revision
+2c87869, with the parameters of the model bench at typical. They are too
+long for CI and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Record
+     - Result
+     - Remark
+   * - Linearity, 0.1 to 12 fC in 0.1 fC steps, phase 3
+     - 0.0000% largest error against the gain fitted at 4 fC
+     - The model is linear, so this record checks only the reconstruction
+       chain. The transistors' linearity is the amplitude_error row.
+   * - Time error over 64 phases, 4 fC
+     - 4.11 ns rms, 6.64 ns at the most
+     - The whole channel gives 4.1 ns rms over its eight phases at typical.
+   * - Noise Monte Carlo, 2000 draws, seed 20261223
+     - 230.9 e rms against the estimate's 238.8 e
+     - slow_cold and 85 C, phase 7 (section 6)
+
+8 Sequencer
+===========
+
+The sequencer is synthesisable SystemVerilog on DVDD with the kit's
+standard cells. Every output that must move on both CLK16 edges is the AND
+(or OR) of a rising-edge and a falling-edge register, so it can't glitch.
+It is checked by three benches, shown in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Bench
+     - What it judges
+     - Result
+   * - logic (bench/logic_tb.sv)
+     - Acquisition, readout and test-mode timing against every CLK2 edge,
+       break-before-make, START during BUSY, RST_N mid-acquisition and
+       mid-readout, lock after reset, around the real-number model
+     - 0 failures in 8534 checks
+   * - logic (bench/reset_tb.sv)
+     - Every output is 0 or 1 once RST_N has been low, from eight start
+       states
+     - 0 unknown outputs in 10604 checks
+   * - flow (flow/run.sh)
+     - OpenROAD-flow-scripts for ihp-sg13g2 to a routed layout, timed at
+       the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5%
+       derate, CLK16 of 62.5 ns and CLK2 of 500 ns
+     - Setup slack 17.30 ns (slow) and 17.85 ns (fast), hold slack 0.367 ns
+       (slow) and 0.096 ns (fast), 0 route violations, 232 cells
+       (3556 um2)
+
+9 Layout of the bank
+====================
+
+The sample-and-hold bank is the drawn core, 217 x 56.5 um, laid out by
+layout/sh_bank.tcl in Magic from the kit's devices. The five 1 pF hold
+capacitors (four cells and the reference in the middle) stand in one row
+with a dummy capacitor at each end and a grounded TopMetal1 strip between
+neighbours. Each cell's switch stands beside its two half-size dummies, the
+signal and reference buses run side by side with the same number of switch
+junctions, and the clock lines cross the buses at right angles only. It
+passes the kit's KLayout DRC and netgen LVS against cells/sh_bank.spice, and
+its capacitance-only extraction replaces the schematic in every
+whole-channel row (signoff/sh_bank.toml, SIGNOFF PASS in the run of
+section 5).
+
+.. image:: sh_bank.png
+   :width: 100%
+
+The picture is drawn by ``make plot`` (layout/plot_bank.py) from the GDS of
+``make layout``.
+
+10 Curves
+=========
+
+The curves are drawn by doc/curves.gp (``make curves``) from the tables of
+``make records`` at revision 2c87869, typical unless named.
+
+.. image:: curve_pulse.png
+
+The amplifier output for 4 fC, from the CSA, shaper and amplifier run of the
+model bench (schematic), with the levels that the whole channel held at the
+four sample instants of phase 3 (extracted bank, signoff sim).
+
+.. image:: curve_time.png
+
+The arrival-time error against the hit's delay after S1, from the model at
+64 phases and from the whole channel at eight (reconstruct bench, signoff
+sim, extracted bank).
+
+.. image:: curve_linearity.png
+
+The amplitude error against the gain fitted at 4 fC, from the model and
+from the whole channel at phases 1 and 5 (reconstruct bench, signoff sim,
+extracted bank).
+
+.. image:: curve_noise.png
+
+The noise estimate against the hit's delay after S1 at slow_cold and 85 C
+(noise bench, signoff sim, extracted bank).
+
+11 Open items
+=============
+
+Every binding row is met at every corner in the run of section 5, both
+configurations end in SIGNOFF PASS, and signoff/pending lists nothing. The
+items below are left as they stand.
+
+* The noise stretch row (150 e) is missed with 238.8 e. The thermal noise of
+  the Rf line alone gives 206.6 e at the worst phase, so the stretch row
+  needs a different feedback element, not a smaller correction. The limit
+  of 250 e is met with 4.5% of margin. An aim of 225 e for a 10% margin was
+  set in the design notes and is not reached.
+* The model is linear. It has no saturation, so its linearity record checks
+  the reconstruction and not the circuit. Its pole-zero cancellation is
+  ideal, and faults that keep the pulse close to a CR-RC shape are followed
+  by the model rather than caught by it (design notes, section 8.3).
+* The hold slack of the sequencer is 0.096 ns at the fast library, met but
+  small. The flow's own LVS and a KLayout DRC of the sequencer's routed
+  layout were not run, because the flow's ``make lvs`` fails as installed
+  and no row asks for them.
+* The model bench compares one hit at one phase. The long records ran at
+  typical only, and the noise Monte Carlo at slow_cold and 85 C only.

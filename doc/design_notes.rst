@@ -940,7 +940,7 @@ cell at a time in four runs, and the path is a 4 x 4 matrix whose diagonal
 is each cell's gain (0.925 at typical) and whose other terms are that
 crosstalk (-0.8 to -1.0% for earlier cells, under 0.05% for later ones).
 The model then read the peak 0.17% low at typical, 0.18% at slow_cold and
-0.08% at fast_hot (signoff sim, bench model, schematic bank). The crosstalk
+0.08% at fast_hot (signoff sim, bench model, extracted bank). The crosstalk
 was in the transistor runs all along, and the rows of the reconstruct bench
 include it.
 

@@ -24,14 +24,14 @@ The table below gives the figure of each row of the specification at the
 typical corner and the worst over the three corners (typical; slow_cold at
 3.0 V and -20 C; fast_hot at 3.6 V and 85 C). Every figure comes from one
 run of `signoff run signoff/channel.toml` by .ci/run on a clean clone of
-revision db0877d (595 s and 74.7 CPU-minutes for the whole of .ci/run on
-8 cores). The
-sample-and-hold bank is simulated as drawn and extracted (capacitance
-only), and every other block from its schematic. The noise figure is an
+revision 2f68e41 (1060 s and 95.8 CPU-minutes for the whole of .ci/run on
+8 cores). The sample-and-hold bank is simulated as drawn and extracted
+(capacitance only), and every other block from its schematic. The noise figure is an
 estimate from .noise and kT/C, as the specification asks, at slow_cold and
 85 C. The bank's own configuration, signoff/sh_bank.toml, passes DRC, LVS,
-extraction and its own row in the same run. Rows whose bench is not built
-yet stand in signoff/pending.
+extraction and its own row in the same run. Both configurations end in
+SIGNOFF PASS, and signoff/pending lists nothing. The datasheet,
+doc/datasheet.rst, gives every row at every corner.
 
 | Row | Limit | Typical | Worst | Source | Bench |
 |---|---|---|---|---|---|
@@ -48,6 +48,12 @@ yet stand in signoff/pending.
 | csa_stability | 60 deg | 64.9 deg | 64.9 deg | schematic | csa_loop |
 | amp_stability | 60 deg | 76.4 deg | 74.5 deg | schematic | amp_loop |
 | vref_stability | 60 deg | 67.0 deg | 64.2 deg | schematic | vref_loop |
+| model_agreement | 3 % | 0.17 % | 0.18 % | model against extracted bank | model |
+| logic_bench | 0 | 0 | | RTL, 8534 checks | logic |
+| logic_reset | 0 | 0 | | RTL, 10604 checks | logic |
+| setup_slack | 0 ns at least | | 17.30 ns | routed sequencer, slow and fast | flow |
+| hold_slack | 0 ns at least | | 0.096 ns | routed sequencer, slow and fast | flow |
+| route_violations | 0 | | 0 | routed sequencer | flow |
 
 The project's own rows hold as well: recovery (a 0.5 fC hit after a 10 fC
 hit, 0.05% at the most against 3%), peaking_time (412 ns at fast_hot against
@@ -65,8 +71,11 @@ corners are in the design notes (section 6).
 
 The channel needs these tools: ngspice 45 with d_cosim, Icarus Verilog 13,
 Tcl 8.6 with tcllib, Magic 8.3, KLayout with its Python module (for the
-layout's picture), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command installed on this machine, which judges every row. Only a
+layout's picture), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
+and Yosys with read_slang (for the sequencer's flow), gnuplot (for the
+datasheet's curves only), the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command installed on this machine, which judges
+every row. Only a
 run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line
 of SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 
@@ -87,16 +96,22 @@ and prints the four samples, the amplitude and the time. Two sweeps stand
 outside sign-off, and their results are recorded in the design notes:
 `make crossings` runs the block benches, acquire and reconstruct at the
 crossings of the corners, and `make ripple-sweep` runs the ripple row at
-every 5 ns step of the ripple's phase. .ci/run prints its elapsed time and
+every 5 ns step of the ripple's phase. `make records` runs the long records
+through the real-number model (linearity, time error over 64 phases and a
+noise Monte Carlo), whose results are in the datasheet, and `make curves`
+draws the datasheet's curves from them. `make flow` takes the sequencer
+through the OpenROAD flow, and `make logic` runs its bench and reset test in
+Icarus. .ci/run prints its elapsed time and
 the CPU time of all that it ran, which must stay under 120 minutes.
 
-Three faults are planted by sign-off in a copy of the project: the shield
+Four faults are planted by sign-off in a copy of the project: the shield
 divider connected end for end (tests/faults/shield_taps_reversed.patch),
-which fails csa_exponential, the bank's dummies wired to the phase of their
-own switch (tests/faults/dummy_phase.patch), which fails LVS, and the test
-pulse fired one CLK16 period late
-(tests/faults/injection_phase_off_by_one.patch), which fails logic_bench.
-`make logic` runs the sequencer's bench and reset test in Icarus.
+which fails csa_exponential, the shaper's integrating resistor drawn 600 um
+long instead of 1600 um (tests/faults/shaper_ri_digit.patch), which fails
+model_agreement, the bank's dummies wired to the phase of their own switch
+(tests/faults/dummy_phase.patch), which fails LVS, and the test pulse fired
+one CLK16 period late (tests/faults/injection_phase_off_by_one.patch),
+which fails logic_bench.
 
 ## Layout of the repository
 
@@ -105,9 +120,11 @@ pulse fired one CLK16 period late
 | cells/ | one SPICE subcircuit a block, and the top level channel.spice |
 | layout/ | the Magic script that draws the bank, and its picture's script |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model of the channel |
+| flow/ | the OpenROAD flow script of the sequencer, its settings and constraints |
 | bench/ | ngspice decks and Tcl command benches |
 | lib/ | reconstruction, noise estimate and bench library (Tcl) |
 | tests/ | tcltest suites, with their inputs in tests/cases/, and the planted faults |
-| sweep/ | the configuration of the runs at the crossings, outside sign-off |
+| sweep/ | the runs at the crossings and the model's long records, outside sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| doc/ | datasheet, its curves and their script, design notes and the design review |
