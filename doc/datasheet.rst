@@ -86,7 +86,8 @@ The macro has the ports listed in the table below.
 While the channel is idle every cell holds and both output buses are reset
 to VREF, so OUTP - OUTN is the buffer's offset. START is taken at a CLK2
 rising edge, E0, and BUSY rises. Cell k tracks the amplifier output for the
-CLK2 period before its sample and opens at the following rising edge, so
+CLK2 period before its sample (from half a CLK16 period after that
+period's first edge) and opens at the following rising edge, so
 cells 0 to 3 take S0 to S3 at E1 to E4 and the amplifier drives one hold
 capacitor at a time. The reference cell tracks VREF from E0 and opens with
 S3. The channel is built for a hit between S1 and S2. A START while BUSY is
@@ -104,7 +105,42 @@ SLOT[1:0] gives k through the slot. OUTP - OUTN must be read at the end of
 the slot. The benches read it 10 ns before the CLK2 edge that ends it. BUSY
 falls at E8.
 
-3.3 Test mode
+3.3 Timing
+----------
+
+The events of one acquisition are listed below against the CLK2 rising
+edges E0 to E8 after START, T = 500 ns and t16 = 62.5 ns. The sequencer's
+bench checks each of them within 1 ns at the logic's outputs, and the level
+shifters add 0.8 to 1.2 ns to the switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Event
+     - Time
+   * - START taken, BUSY rises
+     - E0
+   * - Cell k tracks
+     - Ek + t16/2 to E(k+1), k = 0 to 3
+   * - Sample Sk taken, cell k opens
+     - E(k+1)
+   * - Reference cell tracks VREF
+     - E0 + t16/2 to E4
+   * - Readout slot k, SLOT = k
+     - E(4+k) to E(5+k)
+   * - Both buses reset
+     - E(4+k) + t16/2 to E(4+k) + 3 t16/2
+   * - Cell k and reference cell on the buses
+     - E(4+k) + 2 t16 to E(5+k)
+   * - OUTP - OUTN read by the benches
+     - E(5+k) - 10 ns
+   * - Test injection, PHASE = k
+     - E2 + (k + 1/2) t16
+   * - Injection returns, BUSY falls
+     - E8, and BUSY at E40 in test mode
+
+3.4 Test mode
 -------------
 
 With TEST_EN high at START, the sequencer switches the far plate of the
@@ -115,7 +151,7 @@ injection switch returns to VTPH at E8, after the readout, and BUSY stays
 high for 32 more CLK2 periods (16 us) while the opposite pulse decays. A
 production tester walks the eight phases to check the time reconstruction.
 
-3.4 Reset and power-up
+3.5 Reset and power-up
 ----------------------
 
 RST_N low opens every cell switch, resets both buses and returns the

@@ -386,7 +386,7 @@ judges each edge against the CLK2 edges E0 to E40 of its acquisition, within
 
 * BUSY rises once at E0 and falls at E8, or at E40 in test mode.
 * Cell k tracks from half a CLK16 period after Ek until Ek+1, and the
-  reference cell from E0 until E4.
+  reference cell from half a CLK16 period after E0 until E4.
 * rd[k] and rd_ref close two CLK16 periods into slot k and open at its end,
   each sample is read 4T after it was taken, and SLOT shows k through the
   slot.
