@@ -133,13 +133,8 @@ proc lull::channel::body {args} {
         }
         lappend lines "xdut  in vtph vtpl ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
         lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel"
-    } elseif {$top eq "channel_quiet"} {
-        lappend lines "xdut  ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
-        lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel_quiet"
     } else {
-        lappend lines {*}[readout_drive $levels]
-        lappend lines "xdut  ibias amp_out clk2 clk16 rst start test auto ph0 ph1 ph2"
-        lappend lines "+     busy slot0 slot1 outp outn vref vdd 0 dvdd 0 channel_readout"
+        lappend lines {*}[stand_in $top $levels]
     }
     lappend lines "* output pins"
     lappend lines "coutp  outp  0  1p"
@@ -187,6 +182,25 @@ proc lull::channel::body {args} {
     lappend lines [format "meas tran idvdd avg vdvdd#branch from=%g to=%g" [edge 0] [stop_time]]
     lappend lines ".endc"
     return [join $lines \n]
+}
+
+# Instance lines of the tops without a CSA, channel_quiet and
+# channel_readout, the latter with its drive at amp_out.
+proc lull::channel::stand_in {top levels} {
+    switch -- $top {
+        channel_quiet {
+            return [list "xdut  ibias clk2 clk16 rst start test auto ph0 ph1 ph2" \
+                         "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel_quiet"]
+        }
+        channel_readout {
+            return [list {*}[readout_drive $levels] \
+                         "xdut  ibias amp_out clk2 clk16 rst start test auto ph0 ph1 ph2" \
+                         "+     busy slot0 slot1 outp outn vref vdd 0 dvdd 0 channel_readout"]
+        }
+        default {
+            error "unknown top level $top"
+        }
+    }
 }
 
 # The bench's drive of channel_readout: VREF plus the rest level, and while
@@ -343,13 +357,8 @@ proc lull::channel::settled {top} {
         lappend lines "xsensor  in  0  sensor"
         lappend lines "xdut  in vtph vtph ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
         lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel"
-    } elseif {$top eq "channel_quiet"} {
-        lappend lines "xdut  ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
-        lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel_quiet"
     } else {
-        lappend lines {*}[readout_drive {0 0 0 0}]
-        lappend lines "xdut  ibias amp_out clk2 clk16 rst start test auto ph0 ph1 ph2"
-        lappend lines "+     busy slot0 slot1 outp outn vref vdd 0 dvdd 0 channel_readout"
+        lappend lines {*}[stand_in $top {0 0 0 0}]
     }
     lappend lines "coutp  outp  0  1p"
     lappend lines "coutn  outn  0  1p"

@@ -184,7 +184,9 @@ module channel_model (
         return csa_gain * shaper_gain * $exp(1.0) * crrc;
     endfunction
 
-    // Signals above their rest level at time t (s), from every hit
+    // Signals above their rest level at time t (s), from every hit. No later
+    // stage reads the CSA output, because the pole-zero network cancels its
+    // decay, and a testbench can call csa_signal to see it.
     function automatic real csa_signal(input real t);
         real sum = 0.0;
         foreach (hit_times[i]) sum += hit_charges[i] * csa_unit(t - hit_times[i]);
@@ -267,18 +269,5 @@ module channel_model (
 
     assign outn = common;
     assign outp = common + difference;
-
-    // -----------------------------------------------------------------------
-    // Probes
-    // -----------------------------------------------------------------------
-
-    // Node levels above rest, for the datasheet's curves
-    function automatic real csa_level(input real t);
-        return csa_signal(t);
-    endfunction
-
-    function automatic real amp_level(input real t);
-        return amp_signal(t);
-    endfunction
 
 endmodule
