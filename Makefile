@@ -12,7 +12,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout drc lvs pex plot flow test logic demo check crossings ripple-sweep records curves clean
+.PHONY: all rtl layout drc lvs pex plot flow test logic demo check crossings records curves clean
 
 all: rtl
 
@@ -84,8 +84,10 @@ check: all test layout
 	    echo "=== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
-	echo "=== longest single ngspice run of each bench, seconds"; \
+	echo "=== longest single ngspice run of each bench and point, seconds"; \
 	grep -H "^longest_run_s" build/signoff/*/spec/*/*/command.log | sed 's|build/signoff/||; s|/command.log:longest_run_s =||'; \
+	echo "=== CPU minutes of each bench"; \
+	$(TCLSH) bench/cost.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	echo "=== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
@@ -104,12 +106,6 @@ crossings: all layout
 	    $(SIGNOFF) sim sweep/crossings.toml $$bench >> build/sweep/crossings.txt || exit 1; \
 	done
 	cat build/sweep/crossings.txt
-
-# The ripple row at every 5 ns step of the ripple's phase
-ripple-sweep: all layout
-	mkdir -p build/sweep
-	RIPPLE_SHIFTS=10 $(SIGNOFF) sim signoff/channel.toml ripple > build/sweep/ripple.txt
-	cat build/sweep/ripple.txt
 
 # Long records through the model and the datasheet's curves. Each bench's
 # run folder is emptied by its next run, so what the records need is copied

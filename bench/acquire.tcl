@@ -11,7 +11,13 @@ set phase 3
 
 # same-corner shaper and pedestals
 set tau [dict get [lull::channel::tau tau] tau]
-set pedestals [dict get [lull::channel::acquire pedestal charge 0] samples]
+set idle [lull::channel::acquire pedestal charge 0 then {{charge 0}}]
+set pedestals [dict get $idle samples]
+
+# Two idle acquisitions in a row from the start state that every bench
+# takes must give the same pedestals, or that state is not steady.
+set second [dict get [lindex [dict get $idle later] 0] samples]
+set moves [lmap first $pedestals next $second {expr {abs($next - $first)}}]
 
 # hit
 set run [lull::channel::acquire hit charge 4 phase $phase]
@@ -26,5 +32,10 @@ lull::sim::figure tau_ns [expr {1e9 * $tau}]
 lull::sim::figure amplitude_mv [expr {1e3 * [dict get $result amplitude]}]
 lull::sim::figure charge_fc [expr {[dict get $result amplitude] / $lull::gain::nominal}]
 lull::sim::figure time_error_ns [expr {1e9 * ($arrival - [lull::channel::hit_time $phase])}]
+foreach k {0 1 2 3} first $pedestals next $second {
+    lull::sim::figure pedestal${k}_mv [expr {1e3 * $first}]
+    lull::sim::figure pedestal${k}_next_mv [expr {1e3 * $next}]
+}
+lull::sim::figure start_state_mv [expr {1e3 * [lull::reconstruct::worst $moves]}]
 lull::sim::figure power_mw [expr {1e3 * [dict get $run power]}]
 lull::sim::summary

@@ -3,10 +3,13 @@ csa_step: charge amplifier response to 4 fC against one exponential
 * csa_step.sp   CSA step shape and rise time with the shaper load
 * ---------------------------------------------------------------------------
 
+.include ../cells/bias.spice
 .include ../cells/csa.spice
 .include ../cells/shaper.spice
+.include ../cells/amp.spice
 .include sensor.spice
 
+.param cdet   = 250f
 .param charge = 4e-15
 .param t_hit  = 1u
 
@@ -14,12 +17,21 @@ csa_step: charge amplifier response to 4 fC against one exponential
 * Supplies and bias
 * ---------------------------------------------------------------------------
 
+* The CSA has its own supply source, so idle_ua is its current alone.
 vdd      vdd    0      {vdd}
-vref     vref_s 0      0.75
-rref     vref_s vref   100
-ibias    ib     0      10u
-vtp      tp     0      0
-vtp_b    tp_b   0      {vdd}
+vblocks  vdd_blocks 0  {vdd}
+
+* VREF and the block currents come from the bias block, with the filter
+* short open as outside reset. The 10 uA feed has 100 MOhm of output
+* resistance, as in the channel's benches.
+iibias   0      ibias  10u
+ribias   ibias  0      100meg
+xbias    ibias  vref   0      ib_csa ib_amp ib_buf vdd_blocks 0  bias
+
+* the buffer's share of the bias
+rbuf     ib_buf vdd_blocks 230k
+
+* test-pulse levels
 vtph     vtph   0      1.0
 vtpl     vtpl   0      0.6
 
@@ -27,21 +39,37 @@ vtpl     vtpl   0      0.6
 * Sensor, charge amplifier and its load
 * ---------------------------------------------------------------------------
 
-xsensor  in     0      sensor
-xcsa     in     out    vref   tp     tp_b   vdd    vtph   vtpl   ib  vdd  0  csa
+xsensor  in     0      sensor cdet={cdet}
+xcsa     in     out    vref   0      vdd    vdd    vtph   vtpl   ib_csa vdd  0  csa
 xshaper  out    sh_out vref   0      shaper
-cload    sh_out 0      0.1p
+xamp     sh_out amp_out vref  ib_amp vdd_blocks 0  amp
+
+* wire estimates of the channel's top level
+cwin     in     0      30f
+cwcsa    out    0      20f
+cwsh     sh_out 0      20f
+cwref    vref   0      100f
+
+* reference hold cell tracking VREF, as through a hit
+rswref   vref   href   1k
+xchref   href   0      cap_cmim w=25.82u l=25.82u
+
+* one tracking hold cell and the bus on the amplifier
+rswitch  amp_out hold  1k
+xchold   hold   0      cap_cmim w=25.82u l=25.82u
+cwire    amp_out 0     0.2p
 
 * electrons, 2 ns
 ihit     in     0      pulse(0 {charge/2n} {t_hit} 0.1n 0.1n 1.9n 1)
 
 .control
 set noaskquit
-save out vdd#branch
+save out vref vdd#branch
 tran 1n 3.1u 0 0.2n
 
-* idle current and step
+* idle current, VREF and step
 meas tran supply avg i(vdd)  from=0.5u to=0.99u
+meas tran vref_v avg v(vref) from=0.5u to=0.99u
 meas tran base   avg v(out)  from=0.9u to=0.99u
 meas tran top    max v(out)  from=1u   to=1.1u
 let idle_ua = -supply*1e6

@@ -16,7 +16,7 @@ set delay [expr {[lull::channel::hit_time $phase] - [lull::channel::sample_time 
 # ---------------------------------------------------------------------------
 
 set csa [lull::model::csa csa]
-set shaper [lull::channel::tau shaper]
+set shaper [lull::channel::tau shaper waves 1]
 set amplifier [lull::model::amplifier amplifier [dict get $shaper base]]
 # 0.25 V above rest is about where a 4 fC hit leaves S2 and S3
 set readout [lull::model::readout readout [dict get $amplifier rest] 0.25]

@@ -17,16 +17,34 @@ set tau [dict get [lull::channel::tau tau] tau]
 set pedestal [lull::channel::acquire pedestal charge 0]
 set pedestals [dict get $pedestal samples]
 
-# The spectrum is taken at the amplifier output. The path from there to
-# OUTP - OUTN (switch, bus sharing, buffer) is measured on the 4 fC run at
-# sample S2 and divides the gain and the buffer noise.
+# 4 fC runs
+set phases {0 1 2 3 4 5 6 7}
+set runs [lmap phase $phases {
+    lull::channel::acquire q4_p$phase charge 4 phase $phase
+}]
+
+# The spectrum is taken at the amplifier output, and the path from there to
+# OUTP - OUTN (switch, bus sharing, buffer) divides the gain and the buffer
+# noise. The path is read once, at the flattest S2 by the relative slope
+# 1/t - 1/tau of the shaper's CR-RC pulse, because the cells open a little
+# after the CLK2 edge at which amp_out is probed and a sample on the edge
+# reads high (0.980 at phase 7 against 0.930 at phase 0). S3 is not used,
+# because its read takes up about 0.9% of S2 through the reference bus
+# (design notes, section 8.1).
+set flattest [lindex [lsort -real -index 1 [lmap phase $phases {
+    set after [expr {[lull::channel::sample_time 2] - [lull::channel::hit_time $phase]}]
+    list $phase [expr {abs(1.0 / $after - 1.0 / $tau)}]
+}]] 0 0]
+set run [lindex $runs $flattest]
+set swing [expr {[lindex [dict get $run amplifier] 2] - [lindex [dict get $pedestal amplifier] 2]}]
+set path [expr {([lindex [dict get $run samples] 2] - [lindex $pedestals 2]) / $swing}]
+lull::sim::figure path_phase $flattest
+lull::sim::figure path $path
+
 set results {}
 set inputs {}
-foreach phase {0 1 2 3 4 5 6 7} {
-    set run [lull::channel::acquire q4_p$phase charge 4 phase $phase]
+foreach phase $phases run $runs {
     set samples [lmap a [dict get $run samples] b $pedestals {expr {$a - $b}}]
-    set swing [expr {[lindex [dict get $run amplifier] 2] - [lindex [dict get $pedestal amplifier] 2]}]
-    set path [expr {[lindex $samples 2] / $swing}]
     set peak [dict get [lull::reconstruct::deconvolve $samples $tau $period] amplitude]
     set gain [expr {[lull::noise::gain_per_electron $peak 4] / $path}]
     set enc [lull::noise::enc [dict get $spectra spectrum] -samples $samples \

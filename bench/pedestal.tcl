@@ -5,7 +5,9 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require lull::channel
 
-set run [lull::channel::acquire pedestal top channel_quiet]
+# The whole channel with its sensor, because the front end's rest level
+# reaches the four slots unequally through the reference cell.
+set run [lull::channel::acquire pedestal]
 set pedestals [dict get $run samples]
 
 set mean [expr {[tcl::mathop::+ {*}$pedestals] / 4.0}]

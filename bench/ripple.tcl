@@ -17,17 +17,11 @@ set quiet [dict get [lull::channel::acquire quiet charge 4 phase $phase] samples
 set peak [dict get [lull::reconstruct::pulse $quiet $pedestals $tau $lull::channel::period] amplitude]
 set gain [expr {$peak / (4e-15 / $electron)}]
 
-# The ripple period divides the sample period, so every sample meets the
-# ripple at one phase, an edge 3 ns before the sample. RIPPLE_SHIFTS set to
-# more than 1 moves the first edge in 5 ns steps over the 50 ns ripple
-# period (make ripple-sweep); sign-off runs the first phase alone.
-set shifts 1
-if {[info exists ::env(RIPPLE_SHIFTS)]} {
-    set shifts $::env(RIPPLE_SHIFTS)
-    if {![string is integer -strict $shifts] || $shifts < 1 || $shifts > 10} {
-        error "RIPPLE_SHIFTS must be a whole number from 1 to 10, got \"$shifts\""
-    }
-}
+# The ripple period divides the sample period, so every sample of a run
+# meets the ripple at one phase. The chip's ripple has no fixed phase to
+# the clock, so the first edge is moved in ten 5 ns steps over the 50 ns
+# period, from 3 ns before each sample, and the worst step is the figure.
+set shifts 10
 set changes {}
 for {set shift 0} {$shift < $shifts} {incr shift} {
     set delay [expr {[lull::channel::sample_time 0] - 3e-9 + $shift * 5e-9}]

@@ -6,7 +6,7 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. li
 package require lull::channel
 package require lull::shape
 
-set run [lull::channel::tau tau]
+set run [lull::channel::tau tau waves 1]
 set hit [dict get $run hit]
 set tau [dict get $run tau]
 lull::sim::figure tau_ns [expr {1e9 * $tau}]

@@ -10,7 +10,7 @@ on IHP SG13G2 built from sg13_hv devices for 3.0 to 3.6 V and -20 to 85 C.
 A folded-cascode charge amplifier (CSA) integrates the sensor's charge on a
 20 fF feedback capacitor, discharged by a 50 MOhm rhigh line over 16 driven
 shields. A passive pole-zero CR-RC shaper forms a pulse whose peaking time
-is 545 ns at typical, and a two-stage Miller amplifier of gain 4 drives four
+is 542 ns at typical, and a two-stage Miller amplifier of gain 4 drives four
 sample-and-hold cells clocked at 2 MHz. A multiplexer and a
 pseudo-differential source-follower buffer read the cells out against a
 reference cell that holds VREF. Pulse height and arrival time are
@@ -76,6 +76,14 @@ The macro has the ports listed in the table below.
    * - DVDD, DVSS
      - supply
      - Logic supply, 1.08 to 1.32 V
+
+The testbenches' sensor model is 250 fF with 1 nA of leakage, a
+reverse-biased junction whose shot noise the noise estimate includes. The
+sensor capacitance range is 100 to 400 fF. Its lower end, where the CSA loop
+has least phase margin, is held by the row csa_stability_small_sensor at
+100 fF. Every other row is judged at 250 fF, and no row runs at 400 fF yet.
+Leakage above 1 nA is judged by the row leakage_amplitude at 5 nA, and the
+noise row is given at 1 nA.
 
 3 Operation
 ===========
@@ -180,15 +188,34 @@ which is exact for an ideal CR-RC pulse of equal time constants tau that
 starts between S1 and S2. tau is the peaking time of the CSA and shaper
 measured at the same corner (the tau and model benches print it), and a hit
 with eta outside 0 to 1 by more than 0.02 is refused. The charge is the peak
-over the held-peak gain. Section 5 gives the gain and section 7 the
+over the held-peak gain. Section 5 gives the gain and section 6 the
 reconstruction's noise. No trim is applied.
 
 .. code-block:: tcl
 
    package require lull::reconstruct
-   set result [lull::reconstruct::pulse $samples $pedestals 545e-9 500e-9]
+   set result [lull::reconstruct::pulse $samples $pedestals 542e-9 500e-9 -limit 0.9]
+   dict get $result flag        ;# empty, or overflow
    dict get $result amplitude   ;# volts at OUTP - OUTN
    dict get $result time        ;# seconds after S1
+
+A clipped sample is reconstructed low and early (20 fC reads 18.4 % low and
+50 ns early at slow_cold), so pulse and deconvolve take the linear range of
+a pedestal-subtracted sample as -limit, in volts at OUTP - OUTN. A sample
+beyond it on either side of its pedestal gives a flag in place of amplitude
+and time. lull::reconstruct::series reconstructs acquisitions in the order
+taken and also flags the acquisition right after an overflow, because the
+clipped hit's tail still stands on it. The limit at each corner is the
+figure linear_range_mv of section 5, and the flags of a result are listed
+below.
+
+==============  =====================================  ==================
+flag            condition                              amplitude and time
+==============  =====================================  ==================
+(empty)         every sample within the limit          given
+overflow        a sample beyond the limit              absent
+after_overflow  the acquisition after an overflow      absent
+==============  =====================================  ==================
 
 5 Electrical characteristics
 ============================
@@ -676,8 +703,10 @@ with a dummy capacitor at each end and a grounded TopMetal1 strip between
 neighbours. Each cell's switch stands beside its two half-size dummies, the
 signal and reference buses run side by side with the same number of switch
 junctions, and the clock lines cross the buses at right angles only. It
-passes the kit's KLayout DRC and netgen LVS against cells/sh_bank.spice, and
-its capacitance-only extraction replaces the schematic in every
+passes the kit's KLayout DRC, as sign-off runs it, and netgen LVS against
+cells/sh_bank.spice. Sign-off's DRC runs no antenna rules, and no density
+rules on this cell, whose configuration does not set density. Its
+capacitance-only extraction replaces the schematic in every
 whole-channel row (signoff/sh_bank.toml, SIGNOFF PASS in the run of
 section 5).
 

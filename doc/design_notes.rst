@@ -290,8 +290,8 @@ was left out. The rise is most likely the bench's and not the circuit's.
 The noise bench takes the path gain from sample S2 against the amplifier
 output at the CLK2 edge, and with the cells opening a few ns later, at
 phase 7 the held S2 has grown since the edge, so the path reads about 15%
-high. Measuring the path at S3, near the flat top at every phase, would
-remove that. It has not been run, so the delay stays out until it has.
+high. The bench now reads the path at a flat S2 (note 9.8), but the delay
+has not been tried again.
 
 2 Amplifier, bias and buffer
 ============================
@@ -468,8 +468,8 @@ connection of each cell then pulled the amplifier output and VREF down, and
 the four pedestals of one run differed by up to 4.7 mV. On the chip every
 cell holds the last acquisition, near the baseline. Each run now starts the
 cells from the idle amplifier level and the reference cell from VREF (.ic),
-found once a bench (note 5.5). The recovery bench starts them
-from the levels of a 10 fC hit instead.
+found once a bench (note 5.5). That preset left the inner plate of each
+cap_cmim at its power-up level, which note 9.1 mends.
 
 4.3 Time steps
 --------------
@@ -735,8 +735,7 @@ the specification's 2 mV.
 The acquire bench at typical on the extracted bank reconstructs 3.86 fC from
 a 4 fC hit, where the last whole run on the schematic gave 4.00 fC. Each bus
 now carries 39.7 fF of wiring against the 15 fF estimated before, so a held
-sample loses more to the bus it is shared with. The recovery bench at
-typical gives 0.017% on the extracted bank.
+sample loses more to the bus it is shared with.
 
 6 Corners and crossings
 =======================
@@ -978,3 +977,139 @@ the model's peaking time to 301 ns at typical, 375 ns at slow_cold and
 232 ns at fast_hot, and the model then reads the peak 4.06%, 4.57% and
 1.51% away from the transistors (each run with signoff sim, bench model, on
 a copy with the fault applied). model_agreement fails at two corners.
+
+9 Steady operation
+==================
+
+9.1 Hold cells preset without their inner plates
+------------------------------------------------
+
+The acquisitions preset each hold node to the idle amplifier level with
+.ic, but the kit's cap_cmim keeps its charge on an inner plate node behind
+the plate resistance, and that node kept the power-up's 0.07 V. When the
+cells first tracked, about 0.93 V of step met the amplifier, VREF fell from
+0.965 to 0.647 V at slow_cold, and the first acquisition's pedestals at
+typical spread by 5.66 mV (sigma) against 1.33 mV for the second (figures
+of the design review of the plan, section 4). The preset
+also never reached the capacitors of the recovery bench, which therefore
+compared two identical starts. Every hold node and the inner plate of its
+capacitor are now preset together, the hold cells to the idle amplifier
+level and the reference cell to VREF. The plates are found in the bench's
+own netlist through any level of subcircuits (lull::channel::plates), so
+the drawn bank and the schematic are both served, and a hold node with no
+plate or two plates stops the bench.
+
+9.2 Supply step at the start of every run
+-----------------------------------------
+
+With the plates preset, two idle acquisitions in a row (the second START at
+E9, with no reset between them) still differed by 0.52 mV at S0, falling to
+0.08 mV at S3 (bench acquire, typical). The amplifier output stood 0.55 mV
+above its level of the second acquisition at S0 and decayed with the
+shaper's time constant, and the CSA output had taken a 0.43 mV step in the
+first 20 ns. The power-up fed VDD straight from its source, while the
+acquisitions feed it through 1 Ohm, so VDD stepped down 0.8 mV as each run
+let go of its preset levels, and the CSA took the step through its supply.
+A reset pulse of 2 ns instead of 20 ns and random errors of 1 uV on every
+preset level changed nothing. The power-up now feeds VDD through the same
+1 Ohm, and the two idle acquisitions agree within 0.084 mV at typical
+(start_state_mv, bench acquire), against the 0.2 mV of the project's row.
+
+9.3 Pedestals on the whole channel
+----------------------------------
+
+The pedestal row was judged on a top without the CSA, whose shaper input
+was tied to VREF. There the amplifier output rests at VREF, while on the
+whole channel the sensor's leakage through Rf, passed by the pole-zero
+network, lifts it about 90 mV above VREF at typical. The reference cell
+takes about 0.9% of each sample read before it (note 8.1), so that level
+turns into a slope over the four slots. The pedestal bench now runs the
+whole channel with its sensor, and the stand-in top is removed. Without
+mismatch the spread is 1.39 mV at typical (80.63 to 77.40 mV) and 1.93 mV
+at slow_cold (127.83 to 123.34 mV), against 2 mV (bench pedestal, nominal
+circuit, extracted bank). The 20 mismatch samples of the specification's
+row run at typical. At the extreme corners the project's row
+pedestal_spread_corners runs the nominal circuit, because 20 samples at
+each would cost about 40 CPU-minutes. The slope is not repaired yet.
+
+9.4 Leakage
+-----------
+
+The sensor model's leakage is now a parameter (leak, 1 nA by default), each
+leakage has its own power-up, and the leakage bench runs 0.5 and 10 fC at
+phases 1 and 5 with 5 nA, against the gain fitted at 4 fC at that leakage.
+At typical every point reads within 0.15%, with the amplifier output
+resting at 1.425 V and the pedestals at 477 to 462 mV. At slow_cold 10 fC
+reads 17.6% low at phase 1 and 21.1% low at phase 5, while 0.5 fC stays
+within 0.35% (bench leakage). The amplifier output rests at 1.632 V there,
+and the pedestals at 620 to 602 mV, so a 10 fC pulse runs the buffer out of
+range. The row stands open until the leakage's DC path is kept off the
+amplifier output.
+
+9.5 Peaking-time run
+--------------------
+
+Every bench ran the tau run over 6.5 us and wrote its two waveforms,
+although only the tau and model benches read them. Without a step limit
+ngspice took steps of up to 130 ns on the tail. The run now ends 2.1 us
+after the hit unless the waveforms are asked for, and both lengths hold the
+step to 20 ns, so the peak does not move with the run's length. The run
+takes 1.4 s of CPU at typical against about 16 s. The peaking time moved
+from 544.9 to 542.1 ns at typical, 688.4 ns at slow_cold and 418.9 ns at
+fast_hot (bench tau), and the pulse residue at fast_hot from 4.02% to 3.97%.
+
+9.6 Ripple over ten phases
+--------------------------
+
+The ripple row ran one phase of the 20 MHz ripple against the 2 MHz clock,
+an edge 3 ns before each sample, and the ten-phase sweep was a make target.
+The chip's ripple has no fixed phase to the clock, and the sweep gave 81.8 e
+at fast_hot against 61.1 e for the row's own phase, so the row now takes the
+worst of the ten 5 ns phases at every corner and the make target is gone.
+
+9.7 Loop benches at the channel's own VREF
+------------------------------------------
+
+The benches csa_loop, amp_loop and csa_step set VREF with a 0.75 V source
+behind 100 Ohm, while the bias block gives 0.909, 0.965 and 0.847 V at
+typical, slow_cold and fast_hot. They now take VREF and the block currents
+from the bias block, and VREF carries the CSA, the shaper, the amplifier,
+the tracking reference cell and its 100 fF route. The CSA loop's margin went
+from 64.9, 65.4 and 65.9 degrees to 62.3, 63.1 and 63.4 degrees, and with a
+100 fF sensor from 60.7, 61.4 and 61.0 degrees to 57.3, 58.9 and 56.4
+degrees (bench csa_loop, schematic). At typical an ideal 0.909 V source
+behind 100 Ohm gives 60.2 degrees at 100 fF, so the VREF buffer's output
+impedance near the 57 MHz crossing costs about 3 degrees. The deviation of
+the CSA step from one exponential went from 0.75, 0.50 and 1.13 % to 2.39,
+1.76 and 3.46 % (bench csa_step). With an ideal 0.909 V source it is 1.59,
+1.25, 0.75, 1.99 and 6.06 % behind 0, 30, 100, 300 and 1k Ohm, so the shield
+divider had been balanced against the bench's own 100 Ohm. The amplifier
+keeps 76.5, 78.5 and 74.5 degrees (bench amp_loop). A loop with no unity
+crossing printed 1000 degrees and passed, and the amplifier's margin was not
+wrapped (435.9 degrees behind a 100 Ohm source). Both now give no figure or
+a wrapped one. The rows csa_stability_small_sensor and csa_exponential stand
+open until the CSA and the VREF buffer are mended.
+
+9.8 Path gain of the noise estimate
+-----------------------------------
+
+The noise bench takes its spectrum at the amplifier output, so the gain and
+the buffer noise are divided by the path gain from amp_out to OUTP - OUTN.
+That gain was read at S2 of each 4 fC run against amp_out at the CLK2 edge.
+The cells open a little after that edge, so a sample on the rising edge
+reads high, 0.980 at phase 7 (S2 31 ns after the hit) against 0.930 at
+phase 0 and 0.941 at phase 6. S3 reads 0.920 to 0.929, because its read
+takes up about 0.9 % of the S2 read before it (note 8.1). The bench now reads
+the path once, at the S2 that lies flattest on a CR-RC pulse of the
+shaper's tau (phase 0 at slow_cold, 0.930), and uses it at every phase. The
+estimate went from 238.75 e at phase 7 to 230.96 e at phase 5 (bench noise
+at slow_cold and 85 C). The power-up changed between those two runs (note
+9.2), and the old reading on the second run's samples gives 238.92 e, so
+the path accounts for 7.96 e.
+
+Nothing tested the noise chain against an absolute answer, and the final
+conversion could be doubled under every test. The tests now carry white
+noise through one RC pole, the hold, reference and buffer terms alone and
+together, and an ngspice .noise run of an RC through lull::noise::enc to a
+closed-form figure in electrons. Each of 36 factors of 2 or sqrt(2) put into
+a scratch copy of the chain failed at least one test.

@@ -5,12 +5,15 @@ lull-sample design review
 1 Scope
 =======
 
-The plan of the channel was reviewed before any circuit was drawn, in three
-independent passes over ordinary operation, limits and mode changes, and the
-budgets, and later in a second reading of the plan and the specification.
-The findings came from hand calculations, not from simulation. Each one was
-fixed in the plan before design work started, and each is covered by a bench,
-a test or a recorded run, named in the tables below. No limit was eased.
+The plan of the channel was reviewed in three independent passes, over
+ordinary operation, limits and mode changes, and the budgets, before the
+design work that it fixed was carried out. It was later read a second time
+against the specification. The findings of sections 2 and 3 came from hand
+calculations, not from simulation, and each was fixed in the plan. Each is
+covered by a bench, a test or a recorded run, named in the tables below.
+Sections 5 to 7 record the later reviews of the first cut, of the finished
+first version and of the amended plan. No limit of the specification was
+eased.
 
 2 Serious findings
 ==================
@@ -44,8 +47,9 @@ The findings below would each have broken a binding row.
      - serious
      - Break-before-make slots. Both buses are reset to VREF for one CLK16
        period at the start of each slot and are held at VREF while idle.
-     - row arrival_time, and the project's row recovery (bench recovery,
-       a 0.5 fC hit read from cells that still hold a 10 fC hit)
+     - row arrival_time, and the project's row pileup (reconstruct bench,
+       0.5 fC read in the acquisition right after 10 fC, the second START
+       at E9 with no reset in between)
    * - R3
      - The noise budget left out the leakage shot noise (71 e at the worst
        phase) and the shield divider (15 to 43 e), which brought the total
@@ -67,6 +71,7 @@ The findings below would each have broken a binding row.
        bank and buffer only, no clocks in the power-up run, one run for each
        test-mode phase, and planted faults aimed at short rows.
      - each command bench prints its longest single run (longest_run_s)
+       and its CPU time (cpu_s)
 
 3 Minor findings
 ================
@@ -94,7 +99,8 @@ The findings below were fixed in the plan and need no bench of their own.
    * - M4
      - 1 nA of leakage across Rf lifts the amplifier baseline by up to
        0.11 V at slow_cold and cut the buffer's margin to 0.24 V.
-     - The swing budget counts it, and every bench has the 1 nA leakage.
+     - The swing budget counts it. The sensor model leaks 1 nA unless a
+       bench sets another value.
    * - M5
      - The opposite pulse of the injection disturbed the next acquisition
        in back-to-back test-mode runs (-9.4 to +2.3 ns, about 2%).
@@ -125,8 +131,8 @@ Each was checked with the shortest simulation that shows it.
      - Each cell starts tracking on the CLK16 falling edge after the CLK2
        edge that opens the cell before it, and every readout cell is
        connected half a CLK16 period after the bus reset ends.
-     - the sequencer's timing, and the project's row recovery (bench
-       recovery)
+     - the sequencer's timing, and the project's row pileup (reconstruct
+       bench)
    * - S2
      - The ripple period divides the sample period exactly, so all four
        samples met the ripple at the phase that the bench's start time set.
@@ -148,8 +154,10 @@ Each was checked with the shortest simulation that shows it.
      - The bank is listed with its layout once it is drawn, and the
        reconstruct, pedestal and ripple benches then simulate the extracted
        netlist.
-     - the bank is drawn (layout/sh_bank.tcl), and every bench of
-       signoff/channel.toml simulates its extracted netlist
+     - the bank is drawn (layout/sh_bank.tcl). The whole-channel benches
+       (acquire, reconstruct, testmode, noise, pedestal, ripple, leakage,
+       powerup, model) simulate its extracted netlist. The loop benches,
+       csa_step, tau and shifter hold no bank.
 
 5 Review of the first cut
 =========================
@@ -174,9 +182,10 @@ The findings below were checked against the simulations.
        power-up, and at typical 6 of 20 reconstruct runs stalled at node
        vdd and were run again.
      - serious
-     - Every bench starts its runs from a 100 us power-up whose node
-       voltages hold the operating point (.ic), VDD carries 9.6 pF of
-       decoupling in the macro, and every stalled run is counted.
+     - Every acquisition starts from a 40 us power-up (RST_N released at
+       6 us) whose node voltages hold the operating point (.ic), VDD
+       carries 9.6 pF of decoupling in the macro, and every stalled run is
+       counted.
      - the project's rows reruns_* (0 at every corner), and the acquire
        bench at the crossing (make crossings)
    * - C2
@@ -220,7 +229,8 @@ The findings below were checked against the simulations.
      - serious
      - xtrtol kept at 7, START taken 0.375 us earlier, the settled state
        read from wrnodev's few kB, and the ripple row at its own phase in
-       CI with the sweep as a make target.
+       CI with the sweep as a make target. The sweep returned to the ripple
+       row later (F6).
      - .ci/run prints its CPU time, each bench its longest run
    * - C7
      - The peaking time was under 400 ns at fast_hot, three benches never ran
@@ -229,6 +239,194 @@ The findings below were checked against the simulations.
      - minor
      - The new shaper gives 412 ns at fast_hot. The CSA step, the level
        shifter and tau have rows, tau.sp was removed so the channel's own
-       tau run is the one definition, and the stand-in moved to
-       bench/quiet.spice.
+       tau run is the one definition, and the stand-in moved out of the
+       channel's netlist into the benches' own files.
      - rows peaking_time, csa_exponential, shifter_delay and shifter_skew
+
+6 Review of the finished first version
+======================================
+
+The finished first version, in which every row of the specification first
+stood at the three corners with the bank drawn and extracted and the model,
+logic and flow built, was read as a design review. Its netlists and decks
+were read, small benches were run on a scratch copy at one corner each, its
+figures were compared with a clean-clone CI run, and the noise estimate was
+checked against a seeded transient. Each finding was shown by a run, and no
+limit was eased. The findings are those of the design review of the plan,
+section 4, numbered F1 to F10 here. Where a remedy is not made yet, the row
+that covers it stands open where it fails. The table below gives each
+finding with its fix and the row or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The hold nodes were preset but the inner plates of their cap_cmim
+       started at 0.07 V. With no hit the first acquisition's pedestals
+       spread by 5.66 mV and the second's by 1.33 mV at typical.
+     - serious
+     - Each hold node and its inner plate, found in the bench's own netlist,
+       start at the idle level (VREF for the reference cell). The power-up
+       feeds VDD through the 1 Ohm of the acquisitions, as a 0.8 mV step of
+       VDD at each start moved the first pedestal by 0.5 mV.
+     - project row start_state_mv (two idle acquisitions without reset,
+       0.2 mV at most, 0.084 mV at typical), tests plates-* in
+       tests/sim.test
+   * - F2
+     - pedestal_spread was judged on a stand-in top with no sensor
+       (0.41 mV). The whole channel gave 2.14 mV at slow_cold without
+       mismatch, a slope over the four slots.
+     - serious
+     - The pedestal bench runs the whole channel with its sensor, and the
+       stand-in top was removed. The slope is not repaired yet, and the row
+       stands open where it fails.
+     - row pedestal_spread (20 mismatch samples at typical), project row
+       pedestal_spread_corners (slow_cold and fast_hot, nominal circuit)
+   * - F3
+     - 0.5 fC at phase 3, 4.5 us after 10 fC at phase 3, read -4.80 % at
+       typical and -11.7 % at slow_cold on the first pulse's tail.
+     - serious
+     - Not made yet. The remedy is a pulse that follows CR-RC to 8 us or a
+       correction of the tail. The row stands open where it fails.
+     - project row pileup (reconstruct bench, both hits at phase 3 in one
+       run)
+   * - F4
+     - Each nA of leakage moved the amplifier output by about 107 mV. At
+       slow_cold 10 fC read -6.0 % with 4 nA, and the noise row held only
+       to about 2 nA.
+     - serious
+     - The sensor model's leakage is a parameter, 1 nA by default. The
+       remedy is not made yet, and the row stands open where it fails.
+     - project row leakage_amplitude (leakage bench, 0.5 and 10 fC at
+       phases 1 and 5 with 5 nA, gain fitted at 4 fC at that leakage)
+   * - F5
+     - Clipped samples were reconstructed without a flag. At slow_cold and
+       phase 1, 20 fC read -18.4 % with a time error of -50 ns.
+     - minor
+     - lull::reconstruct::pulse takes -limit and flags a sample beyond it
+       instead of giving a number. lull::reconstruct::series also flags
+       the acquisition after an overflow.
+     - tests 7.x to 12.x in tests/reconstruct.test, project row
+       linear_range_fc (10, 14 and 20 fC at phase 1 to the 3 % crossing),
+       whose figure linear_range_mv is the limit
+   * - F6
+     - The ripple row ran one ripple phase, 61 e at fast_hot, where the
+       ten-phase sweep gave 81.8 e.
+     - serious
+     - The row takes the worst of ten phases 5 ns apart at every corner.
+       The make target ripple-sweep was removed.
+     - row ripple
+   * - F7
+     - csa_loop and amp_loop took VREF from an ideal 0.75 V source, where
+       the channel's VREF is 0.847 to 0.965 V.
+     - minor
+     - csa_loop, amp_loop and csa_step take VREF from the channel's bias
+       block. The CSA loop also runs at 100 fF, the least sensor
+       capacitance of the datasheet (100 to 400 fF).
+     - rows csa_stability and amp_stability, project rows csa_exponential
+       and csa_stability_small_sensor
+   * - F8
+     - No noise test had an absolute answer, and sqrt(2 x variance) in the
+       final conversion passed every test.
+     - minor
+     - Closed-form cases (one RC pole, the hold, reference and buffer terms,
+       an ngspice .noise run of an RC) pass through lull::noise::enc. Each
+       of 36 factors of 2 or sqrt(2) planted in a scratch copy of the chain
+       failed at least one test.
+     - tests noise-2.7 to noise-2.10, noise-5.1 to noise-5.9 and
+       rc-estimate
+   * - F9
+     - The path gain to OUTP - OUTN was read at S2 of each phase, on the
+       steep edge at phase 7 (0.980 against 0.920 to 0.941 elsewhere).
+     - minor
+     - The path is read once, at S2 of phase 0 (469 ns after the hit, the
+       flattest S2), for every phase. The worst phase moved from phase 7
+       at 238.75 e to phase 5 at 230.96 e.
+     - row noise (slow_cold and 85 C)
+   * - F10
+     - The documents claimed more than was shown about the review's scope,
+       the benches on the extracted bank, the power-up, the DRC rules run,
+       the shaper's peaking times and the run behind each figure.
+     - minor
+     - Each claim is corrected in its document. Sign-off's DRC runs no
+       antenna rules, and density rules only where density = true.
+     - the documents read again, with no bench or test
+
+7 Review of the amended plan
+============================
+
+The amendments of the plan for steady operation, leakage, the drawn signal
+path and the macro's views were reviewed in one pass, by reading and hand
+arithmetic against the specification, the plan and the findings of
+section 6. The findings are those of the design review of the plan,
+section 5, numbered A1 to A6 here. They were checked against the circuits,
+and the plan was fixed. The table below gives each finding with its fix and
+the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A leakage fix after the CSA leaves its output about 280 mV above the
+       1 nA level at slow_cold with 5 nA and 10 fC, and the stages after it
+       lose their room.
+     - serious
+     - A cancellation of the leakage at the CSA input, with its noise well
+       under 2qI, is the chosen remedy. No circuit change is made yet.
+     - project row leakage_amplitude, open
+   * - A2
+     - A baseline loop of 100 us gives about 19 % on 0.5 fC after 10 fC,
+       and one of 1 ms needs milliseconds to settle after reset.
+     - serious
+     - Any baseline loop gets a fast mode after reset and a long time
+       constant after it. None is built yet.
+     - project row pileup, row startup
+   * - A3
+     - The reconstruction already cancels an earlier ideal CR-RC pulse of
+       the same tau, so the -11.7 % is the pulse's departure from CR-RC 4 to
+       8 us after the hit.
+     - serious
+     - A pulse that follows CR-RC to 8 us, or a correction from the
+       same-corner pulse measured to 8 us. Not built yet.
+     - project row pileup
+   * - A4
+     - Sign-off's LVS refuses the 16 ideal well capacitors, and the kit's
+       extraction gives no well capacitance and stops on the isolbox, so
+       about 2.4 pF would vanish.
+     - serious
+     - Open. The choice between the project's own extracted netlist, with
+       the wells' junction capacitance, and a stiffer divider is made with
+       the layout of the signal path.
+     - none yet, as the layout of the signal path is not started
+   * - A5
+     - Ten ripple phases at three corners add about 16 CPU-minutes and the
+       pile-up row 3.5, which takes CI past its CPU budget.
+     - serious
+     - Each command bench prints cpu_s, and make check ends with the CPU
+       minutes of each bench. tau runs whose waveforms no bench reads stop
+       at 2.1 us and write no files. The recovery bench became one run of
+       the reconstruct bench, and the pedestal row's extreme corners run
+       without mismatch.
+     - the CPU time that .ci/run prints
+   * - A6
+     - A Liberty file without timing arcs hides the 0.096 ns hold slack,
+       the noise row cannot hold at 5 nA, and a clipped hit spoils the next
+       acquisition's correction.
+     - minor
+     - The acquisition after a clipped hit is flagged. Timing arcs with the
+       macro views, and the noise row at 1 nA with ranges row by row, are
+       not made yet.
+     - tests 11.1 to 11.8 in tests/reconstruct.test for the flag, none yet
+       for the rest

@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval ::lull::reconstruct {
-    namespace export pulse deconvolve worst
+    namespace export pulse deconvolve series worst
 
     # eta may leave [0, 1] by this much before the hit is rejected, to allow
     # for noise and chain latency on a hit right at S1 or S2
@@ -50,23 +50,35 @@ proc ::lull::reconstruct::CheckFour {name values} {
 
 # Takes pedestal-subtracted samples A0..A3 and returns a dict with the pulse
 # peak (amplitude, same unit as the samples), the arrival time after S1
-# (time, unit of period), eta and the two deconvolved values.
+# (time, unit of period), eta, the two deconvolved values and an empty flag.
+# With -limit, samples beyond the linear range give only "flag overflow".
 proc ::lull::reconstruct::deconvolve {samples tau period args} {
     variable tolerance
-    set limit $tolerance
+    set allowance $tolerance
+    if {[llength $args] % 2 != 0} {
+        return -code error -errorcode {LULL RECONSTRUCT OPTION} \
+            "option \"[lindex $args end]\" needs a value"
+    }
     foreach {option value} $args {
         switch -- $option {
-            -tolerance { set limit $value }
+            -limit     { set limit $value }
+            -tolerance { set allowance $value }
             default {
                 return -code error -errorcode {LULL RECONSTRUCT OPTION} \
-                    "unknown option \"$option\", must be -tolerance"
+                    "unknown option \"$option\", must be -limit or -tolerance"
             }
         }
     }
     CheckFour samples $samples
     CheckPositive tau $tau
     CheckPositive period $period
-    CheckNumber tolerance $limit
+    CheckNumber tolerance $allowance
+    if {[info exists limit]} {
+        CheckPositive limit $limit
+        if {[Beyond $samples $limit]} {
+            return [dict create flag overflow]
+        }
+    }
 
     lassign $samples a0 a1 a2 a3
     set x [expr {double($period) / $tau}]
@@ -80,7 +92,7 @@ proc ::lull::reconstruct::deconvolve {samples tau period args} {
             "no hit between S1 and S2 (I1 = $i1)"
     }
     set eta [expr {$i2 / ($a*$i1 + $i2)}]
-    if {$eta < -$limit || $eta > 1.0 + $limit} {
+    if {$eta < -$allowance || $eta > 1.0 + $allowance} {
         return -code error -errorcode {LULL RECONSTRUCT NOHIT} \
             "no hit between S1 and S2 (eta = $eta)"
     }
@@ -90,17 +102,74 @@ proc ::lull::reconstruct::deconvolve {samples tau period args} {
     set amplitude [expr {($i1 + $i2/$a) * exp(-$eta*$x - 1.0)}]
 
     dict create amplitude $amplitude time [expr {$eta * $period}] \
-        eta $eta i1 $i1 i2 $i2
+        eta $eta i1 $i1 i2 $i2 flag ""
 }
 
 # Takes raw samples S0..S3 and their pedestals, returns the same dict.
 proc ::lull::reconstruct::pulse {samples pedestals tau period args} {
+    deconvolve [Subtract $samples $pedestals] $tau $period {*}$args
+}
+
+proc ::lull::reconstruct::Subtract {samples pedestals} {
     CheckFour samples $samples
     CheckFour pedestals $pedestals
-    set subtracted [lmap sample $samples pedestal $pedestals {
+    lmap sample $samples pedestal $pedestals {
         expr {$sample - $pedestal}
-    }]
-    deconvolve $subtracted $tau $period {*}$args
+    }
+}
+
+# The linear range is taken as the same on both sides of the pedestal.
+proc ::lull::reconstruct::Beyond {samples limit} {
+    foreach sample $samples {
+        if {abs($sample) > $limit} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# ---------------------------------------------------------------------------
+# Acquisitions in the order taken
+# ---------------------------------------------------------------------------
+
+# Takes a list of acquisitions, each a pair of raw samples and pedestals, and
+# returns one result dict each. The acquisition after an overflow is flagged
+# after_overflow and not reconstructed, because the clipped hit's tail is
+# still on it (20 fC at slow_cold moves a 0.5 fC hit that follows by about
+# 4 %). That flag alone does not pass on to the next acquisition.
+proc ::lull::reconstruct::series {acquisitions tau period limit args} {
+    CheckPositive tau $tau
+    CheckPositive period $period
+    CheckPositive limit $limit
+    if {[catch {llength $acquisitions}]} {
+        return -code error -errorcode {LULL RECONSTRUCT COUNT} \
+            "acquisitions are not a list: \"$acquisitions\""
+    }
+    set results {}
+    set previous ""
+    set index 0
+    foreach acquisition $acquisitions {
+        if {[catch {llength $acquisition} count] || $count != 2} {
+            return -code error -errorcode {LULL RECONSTRUCT COUNT} \
+                "acquisition $index is not a pair of samples and pedestals"
+        }
+        lassign $acquisition samples pedestals
+        if {[catch {
+            set subtracted [Subtract $samples $pedestals]
+            if {$previous eq "overflow" && ![Beyond $subtracted $limit]} {
+                dict create flag after_overflow
+            } else {
+                deconvolve $subtracted $tau $period -limit $limit {*}$args
+            }
+        } result options]} {
+            return -code error -errorcode [dict get $options -errorcode] \
+                "acquisition $index: $result"
+        }
+        lappend results $result
+        set previous [dict get $result flag]
+        incr index
+    }
+    return $results
 }
 
 # ---------------------------------------------------------------------------

@@ -56,7 +56,7 @@ proc lull::sim::deck {title body} {
     lappend lines ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lappend lines ".include $root/cells/channel.spice"
     lappend lines ".include $root/bench/sensor.spice"
-    lappend lines ".include $root/bench/quiet.spice"
+    lappend lines ".include $root/bench/readout.spice"
     lappend lines {.model sequencer_image d_cosim(simulation="ivlng" sim_args=["./sequencer.vvp"] delay=1n)}
     lappend lines $body ".end"
     return [join $lines \n]
@@ -250,11 +250,66 @@ proc lull::sim::longest {} {
     return $worst
 }
 
-# The bench's own figures of its runs: the longest run and the reruns.
+# The bench's own figures of its runs: the longest run, the reruns and the
+# CPU time of the bench with the ngspice runs it waited for.
 proc lull::sim::summary {} {
     variable reruns
     figure longest_run_s [longest]
     figure reruns $reruns
+    figure cpu_s [cpu_time]
+}
+
+# ---------------------------------------------------------------------------
+# CPU time
+# ---------------------------------------------------------------------------
+
+# CPU seconds, user and system, of this process and of every child that it
+# has waited for.
+proc lull::sim::cpu_time {{path /proc/self/stat}} {
+    if {[catch {
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+    } message]} {
+        error "CPU time can't be read: $message"
+    }
+    expr {double([stat_ticks $text $path]) / [clock_rate]}
+}
+
+# Clock ticks a second of the times in /proc, from the system.
+proc lull::sim::clock_rate {} {
+    if {[catch {exec getconf CLK_TCK} rate]} {
+        error "clock ticks a second can't be read: $rate"
+    }
+    set rate [string trim $rate]
+    if {![string is digit -strict $rate] || $rate == 0} {
+        error "getconf CLK_TCK gave no number of ticks: \"$rate\""
+    }
+    return $rate
+}
+
+# utime + stime + cutime + cstime of a /proc/PID/stat line, in clock ticks.
+# The command name in parentheses may hold spaces and parentheses, so the
+# fields are counted from the last closing one.
+proc lull::sim::stat_ticks {text {source stat}} {
+    set last [string last ")" $text]
+    if {$last < 0} {
+        error "$source has no command name in parentheses"
+    }
+    set fields [split [string trim [string range $text [expr {$last + 1}] end]]]
+    set fields [lsearch -all -inline -not -exact $fields ""]
+    if {[llength $fields] < 15} {
+        error "$source holds [llength $fields] fields after the command name, not at least 15"
+    }
+    set total 0
+    foreach name {utime stime cutime cstime} index {11 12 13 14} {
+        set value [lindex $fields $index]
+        if {![string is digit -strict $value]} {
+            error "$source has a $name that is not a count of ticks: \"$value\""
+        }
+        incr total $value
+    }
+    return $total
 }
 
 # ---------------------------------------------------------------------------

@@ -27,18 +27,30 @@ set white    4e-14
 set poleTime 500e-9
 set corner   [expr {1.0 / (2.0 * $pi * $poleTime)}]
 
-# Writes S(f) = scale S0 / (1 + (f/fc)^2) from 1 Hz to 10 GHz at 20 points a
-# decade, as wrdata does (density in V/sqrt(Hz)).
+# S(f) = scale S0 / (1 + (f/fc)^2) from 1 Hz to 10 GHz at 20 points a
+# decade, as read_spectrum returns it (density in V/sqrt(Hz))
+proc poleSpectrum {{scale 1.0}} {
+    global white corner
+    set frequencies {}
+    set densities {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set f [expr {pow(10.0, $i / 20.0)}]
+        lappend frequencies $f
+        lappend densities [expr {sqrt($scale * $white / (1.0 + ($f/$corner)**2))}]
+    }
+    dict create frequency $frequencies density $densities
+}
+
+# The same spectrum written as wrdata writes it
 proc writePole {name {scale 1.0} {header 0}} {
-    global scratch white corner
+    global scratch
     set path [file join $scratch $name]
     set channel [open $path w]
     if {$header} {
         puts $channel " frequency         onoise_spectrum  "
     }
-    for {set i 0} {$i <= 200} {incr i} {
-        set f [expr {pow(10.0, $i / 20.0)}]
-        set density [expr {sqrt($scale * $white / (1.0 + ($f/$corner)**2))}]
+    set spectrum [poleSpectrum $scale]
+    foreach f [dict get $spectrum frequency] density [dict get $spectrum density] {
         puts $channel [format " %.10e  %.10e " $f $density]
     }
     close $channel
@@ -84,6 +96,16 @@ test noise-1.4 "ngspice RC output gives kT/C" -body {
         $period]
     near [lindex $lags 0] [expr {1.380649e-23 * 300.15 / 1e-9}] 0.01
 } -result 1
+
+test noise-1.5 "single pole gives C(kT) = S0/(4 tau0) exp(-kT/tau0) in V^2" \
+-body {
+    set lags [::lull::noise::covariance [poleSpectrum] $period]
+    lmap k {0 1 2 3} {
+        near [lindex $lags $k] \
+            [expr {$white / (4.0 * $poleTime) * exp(-$k * $period / $poleTime)}] \
+            5e-3
+    }
+} -result {1 1 1 1}
 
 # ---------------------------------------------------------------------------
 # Matrix, weights and electrons
@@ -133,6 +155,25 @@ test noise-2.6 "unknown option fails" -body {
     ::lull::noise::enc [writePole pole.txt] -samples {0 0 1 1} -tau 530e-9 \
         -gain 1e-5 -hold-capacitance 1e-12
 } -returnCodes error -match glob -result "unknown option \"-hold-capacitance\"*"
+
+test noise-2.7 "variance is the weighted sum over the matrix" -body {
+    ::lull::noise::variance {1.0 -2.0 0.5 3.0} \
+        {{4.0 1.0 0.0 0.5} {1.0 3.0 2.0 0.0} {0.0 2.0 5.0 1.0} {0.5 0.0 1.0 6.0}}
+} -result 69.25
+
+test noise-2.8 "electrons are the rms over the gain" -body {
+    list [::lull::noise::electrons 9e-10 1.5e-6] \
+        [::lull::noise::electrons 0.0 1.5e-6]
+} -result {20.0 0.0}
+
+test noise-2.9 "negative variance fails" -body {
+    ::lull::noise::electrons -1e-12 1e-6
+} -returnCodes error -result "negative variance -1e-12"
+
+test noise-2.10 "gain that is not a positive number fails" -body {
+    list [catch {::lull::noise::electrons 1e-10 0} zero] $zero \
+        [catch {::lull::noise::electrons 1e-10 volts} text] $text
+} -result {1 {gain must be positive, got "0"} 1 {gain must be positive, got "volts"}}
 
 # ---------------------------------------------------------------------------
 # Bad spectrum files
@@ -226,6 +267,166 @@ test noise-4.5 "group electrons add up to the whole in quadrature" -body {
 test noise-4.6 "contributions need samples" -body {
     ::lull::noise::contributions {} -tau 530e-9 -gain 1e-5
 } -returnCodes error -result "missing option -samples"
+
+# ---------------------------------------------------------------------------
+# Estimate against closed form
+# ---------------------------------------------------------------------------
+
+set shaping 530e-9
+set peak    0.24
+set charge  4.0
+
+# CR-RC pulse at S0 to S3 for a hit eta periods after S1
+proc pulseSamples {eta} {
+    global shaping peak period
+    lmap k {-1 0 1 2} {
+        set t [expr {($k - $eta) * $period}]
+        expr {$t > 0 ? $peak * $t / $shaping * exp(1.0 - $t / $shaping) : 0.0}
+    }
+}
+
+# Weights of the reconstruction in closed form. With u = a I1 + I2 the peak
+# is (u/a) exp(-x I2/u - 1), so its derivatives are exp(-x eta - 1) times
+# (1 + x eta) in I1 and (1 - x (1 - eta))/a in I2, and I1 and I2 are
+# (A(k+2) - 2a A(k+1) + a^2 A(k))/(x a).
+proc pulseWeights {eta} {
+    global shaping period
+    set x [expr {$period / $shaping}]
+    set a [expr {exp(-$x)}]
+    set scale [expr {exp(-$x * $eta - 1.0) / ($x * $a)}]
+    set first [expr {$scale * (1.0 + $x * $eta)}]
+    set second [expr {$scale * (1.0 - $x * (1.0 - $eta)) / $a}]
+    list [expr {$a * $a * $first}] \
+        [expr {$a * $a * $second - 2.0 * $a * $first}] \
+        [expr {$first - 2.0 * $a * $second}] $second
+}
+
+# Electrons of a white density S0 (V^2/Hz) through one pole of time constant
+# pole, of kT/C on each hold capacitor and on the reference, and of a buffer
+# variance on each sample, for the pulse above at 4 fC
+proc closedEnc {eta args} {
+    global period peak charge
+    set options [dict merge {white 0.0 pole 1.0 hold {0 0 0 0} reference 0
+        buffer 0.0 celsius 27} $args]
+    dict with options {}
+    set kt [expr {1.380649e-23 * ($celsius + 273.15)}]
+    set weights [pulseWeights $eta]
+
+    # correlated part, lag by lag
+    set correlated 0.0
+    for {set i 0} {$i < 4} {incr i} {
+        for {set j 0} {$j < 4} {incr j} {
+            set correlated [expr {$correlated + [lindex $weights $i]
+                * [lindex $weights $j] * exp(-abs($i - $j) * $period / $pole)}]
+        }
+    }
+    set sampled [expr {$white / (4.0 * $pole) * $correlated}]
+
+    # hold and buffer on each sample, reference common to all
+    set sum 0.0
+    foreach w $weights capacitor $hold {
+        set sum [expr {$sum + $w}]
+        set sampled [expr {$sampled + $w * $w * $buffer}]
+        if {$capacitor > 0} {
+            set sampled [expr {$sampled + $w * $w * $kt / $capacitor}]
+        }
+    }
+    if {$reference > 0} {
+        set sampled [expr {$sampled + $sum * $sum * $kt / $reference}]
+    }
+
+    set gain [expr {$peak * 1.602176634e-19 / ($charge * 1e-15)}]
+    expr {sqrt($sampled) / $gain}
+}
+
+proc chainEnc {path eta args} {
+    global period shaping peak charge
+    ::lull::noise::enc $path -samples [pulseSamples $eta] -tau $shaping \
+        -period $period -gain [::lull::noise::gain_per_electron $peak $charge] \
+        {*}$args
+}
+
+# Phases 0 and 7 of the bench, half a CLK16 period after S1 and before S2
+set phases {0.0625 0.9375}
+
+test noise-5.1 "closed-form weights match the reconstruction" -body {
+    lmap eta $phases {
+        lmap w [::lull::noise::weights [pulseSamples $eta] $shaping $period] \
+            expected [pulseWeights $eta] {
+            expr {abs($w - $expected) < 1e-7}
+        }
+    }
+} -result {{1 1 1 1} {1 1 1 1}}
+
+test noise-5.2 "pole spectrum gives its closed-form electrons" -body {
+    set path [writePole pole.txt]
+    lmap eta $phases {
+        near [chainEnc $path $eta] \
+            [closedEnc $eta white $white pole $poleTime] 2e-3
+    }
+} -result {1 1}
+
+# Four unequal capacitors, so that a hold term on the wrong sample shows
+test noise-5.3 "hold kT/C alone gives its closed-form electrons" -body {
+    set path [writePole zero.txt 0.0]
+    set hold {1e-12 2e-12 0.5e-12 4e-12}
+    lmap eta $phases {
+        near [chainEnc $path $eta -hold $hold -celsius 85] \
+            [closedEnc $eta hold $hold celsius 85] 1e-6
+    }
+} -result {1 1}
+
+test noise-5.4 "reference kT/C alone gives its closed-form electrons" -body {
+    set path [writePole zero.txt 0.0]
+    lmap eta $phases {
+        near [chainEnc $path $eta -reference 1e-12 -celsius 85] \
+            [closedEnc $eta reference 1e-12 celsius 85] 1e-6
+    }
+} -result {1 1}
+
+test noise-5.5 "buffer variance alone gives its closed-form electrons" -body {
+    set path [writePole zero.txt 0.0]
+    lmap eta $phases {
+        near [chainEnc $path $eta -buffer 2e-9] \
+            [closedEnc $eta buffer 2e-9] 1e-6
+    }
+} -result {1 1}
+
+test noise-5.6 "every term together at 85 C gives the closed form" -body {
+    set path [writePole pole.txt]
+    set hold {1e-12 1e-12 1e-12 1e-12}
+    lmap eta $phases {
+        near [chainEnc $path $eta -hold $hold -reference 1e-12 \
+            -buffer 2e-9 -celsius 85] \
+            [closedEnc $eta white $white pole $poleTime hold $hold \
+                reference 1e-12 buffer 2e-9 celsius 85] 2e-3
+    }
+} -result {1 1}
+
+# 10 kOhm and 1 nF at 27 C: S0 = 4kTR and tau0 = RC
+test noise-5.7 "ngspice RC output gives its closed-form electrons" -body {
+    set path [file join $cases rc_10k_1n.txt]
+    set thermal [expr {4.0 * 1.380649e-23 * 300.15 * 1e4}]
+    lmap eta $phases {
+        near [chainEnc $path $eta] [closedEnc $eta white $thermal pole 1e-5] \
+            5e-3
+    }
+} -result {1 1}
+
+test noise-5.8 "a spectrum dict gives the closed form as a contribution" -body {
+    set gain [::lull::noise::gain_per_electron $peak $charge]
+    lmap eta $phases {
+        set parts [::lull::noise::contributions \
+            [dict create pole [poleSpectrum 3.0]] -samples [pulseSamples $eta] \
+            -tau $shaping -period $period -gain $gain]
+        near [dict get $parts pole] \
+            [closedEnc $eta white [expr {3.0 * $white}] pole $poleTime] 2e-3
+    }
+} -result {1 1}
+
+test noise-5.9 "a garbled spectrum file fails the estimate" -body {
+    chainEnc [file join $cases truncated.txt] 0.0625
+} -returnCodes error -match glob -result "*empty or truncated*"
 
 # ---------------------------------------------------------------------------
 # Covariance file and correlated draws

@@ -1,10 +1,13 @@
 # ---------------------------------------------------------------------------
-# noise_devices.test   .noise of the sensor leakage and of rhigh
+# noise_devices.test   .noise of the sensor leakage, rhigh and an RC
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+set auto_path [linsert $auto_path 0 [file join $root lib]]
+package require lull::reconstruct 1.0
+package require lull::noise 1.0
 
 set boltzmann 1.380649e-23
 set charge 1.602176634e-19
@@ -94,5 +97,50 @@ print density
     set expected [expr {sqrt(4 * $boltzmann * 300.15 * $resistance)}]
     expr {abs($density / $expected - 1) < 0.02}
 } -result 1
+
+# ---------------------------------------------------------------------------
+# Spectrum file through the estimate
+# ---------------------------------------------------------------------------
+
+# 10 kOhm into 1 nF: the file that wrdata writes, read as the noise bench
+# reads it, must give the lags kT/C exp(-kT/RC) and the electrons of those
+# lags through the weights of a 4 fC pulse.
+test rc-estimate {an ngspice RC spectrum gives kT/C through the estimate} -body {
+    set body {
+vin    a  0  dc 0 ac 1
+r1     a  b  10k
+c1     b  0  1n
+.control
+noise v(b) vin dec 20 1 10g
+setplot previous
+wrdata rc.spectrum onoise_spectrum
+let density = onoise_spectrum[0]
+print density
+.endc
+}
+    set path [file join $root build tests rc rc.spectrum]
+    file delete $path
+    noise_run rc $body
+    set period 500e-9
+    set sampled [expr {$boltzmann * 300.15 / 1e-9}]
+    set lags [::lull::noise::covariance [::lull::noise::read_spectrum $path] $period]
+    set result [lmap lag $lags k {0 1 2 3} {
+        expr {abs($lag / ($sampled * exp(-$k * $period / 1e-5)) - 1) < 2e-3}
+    }]
+
+    set samples {0.0 0.0 0.2383 0.1917}
+    set gain [::lull::noise::gain_per_electron 0.24 4.0]
+    set weights [::lull::noise::weights $samples 530e-9 $period]
+    set variance 0.0
+    foreach i {0 1 2 3} {
+        foreach j {0 1 2 3} {
+            set variance [expr {$variance + [lindex $weights $i] * [lindex $weights $j]
+                * $sampled * exp(-abs($i - $j) * $period / 1e-5)}]
+        }
+    }
+    set enc [::lull::noise::enc $path -samples $samples -tau 530e-9 \
+        -period $period -gain $gain]
+    lappend result [expr {abs($enc / (sqrt($variance) / $gain) - 1) < 1e-3}]
+} -result {1 1 1 1 1}
 
 cleanupTests

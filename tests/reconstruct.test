@@ -161,6 +161,166 @@ test reconstruct-5.11 "eta below zero fails" -body {
 } -returnCodes error -match glob -result "no hit between S1 and S2 (eta =*"
 
 # ---------------------------------------------------------------------------
+# Overflow flag
+# ---------------------------------------------------------------------------
+
+# raw samples whose pedestal-subtracted value stops at level
+proc clipped {raw level} {
+    global pedestals
+    lmap sample $raw pedestal $pedestals {
+        expr {$pedestal + min($sample - $pedestal, $level)}
+    }
+}
+
+proc largest {raw} {
+    global pedestals
+    set subtracted [lmap sample $raw pedestal $pedestals {
+        expr {$sample - $pedestal}
+    }]
+    set slot [lsearch -exact $subtracted [tcl::mathfunc::max {*}$subtracted]]
+    list $slot [lindex $subtracted $slot]
+}
+
+# Phase 0 stopped at 0.2 reads 10.8 % low and 149 ns late.
+test reconstruct-7.1 "a clipped set is flagged without amplitude or time" -body {
+    ::lull::reconstruct::pulse [clipped [samples [phase 0]] 0.2] \
+        $pedestals $tau $period -limit 0.19
+} -result {flag overflow}
+
+test reconstruct-7.2 "a clipped set reads low and late without a limit" -body {
+    set result [::lull::reconstruct::pulse [clipped [samples [phase 0]] 0.2] \
+        $pedestals $tau $period]
+    list [dict get $result flag] \
+        [expr {[dict get $result amplitude] / $peak < 0.95}] \
+        [expr {[dict get $result time] - [phase 0] > 100e-9}]
+} -result {{} 1 1}
+
+# phase 0 peaks in S2 and phase 6 in S3, the other sample well inside
+foreach {index k slot} {0 0 2 1 6 3} {
+    test reconstruct-8.$index "largest sample in S$slot just beyond the limit" -body {
+        lassign [largest [samples [phase $k]]] found value
+        set result [::lull::reconstruct::pulse [samples [phase $k]] \
+            $pedestals $tau $period -limit [expr {0.999 * $value}]]
+        list S$found $result
+    } -result [list S$slot {flag overflow}]
+
+    test reconstruct-9.$index "largest sample in S$slot just inside the limit" -body {
+        lassign [largest [samples [phase $k]]] found value
+        set result [::lull::reconstruct::pulse [samples [phase $k]] \
+            $pedestals $tau $period -limit [expr {1.001 * $value}]]
+        list S$found [dict get $result flag] \
+            [expr {abs([dict get $result amplitude] / $peak - 1.0) < 1e-3}] \
+            [expr {abs([dict get $result time] - [phase $k]) < 0.1e-9}]
+    } -result [list S$slot {} 1 1]
+}
+
+test reconstruct-7.3 "a sample below minus the limit is flagged" -body {
+    ::lull::reconstruct::deconvolve {0 -0.3 0.2 0.1} $tau $period -limit 0.25
+} -result {flag overflow}
+
+test reconstruct-7.4 "every result holds an empty flag when in range" -body {
+    set result [::lull::reconstruct::pulse [samples [phase 3]] $pedestals \
+        $tau $period]
+    list [lsort [dict keys $result]] [dict get $result flag]
+} -result {{amplitude eta flag i1 i2 time} {}}
+
+set index 0
+foreach {limit message} {
+    0.2x "limit is not a finite number: \"0.2x\""
+    0    "limit must be positive, got 0"
+    -0.3 "limit must be positive, got -0.3"
+    Inf  "limit is not a finite number: \"Inf\""
+    NaN  "limit is not a finite number: \"NaN\""
+} {
+    test reconstruct-10.$index "limit $limit fails" -body {
+        ::lull::reconstruct::pulse [samples [phase 3]] $pedestals $tau $period \
+            -limit $limit
+    } -returnCodes error -result $message
+    incr index
+}
+
+test reconstruct-10.5 "limit without a value fails" -body {
+    ::lull::reconstruct::pulse [samples [phase 3]] $pedestals $tau $period -limit
+} -returnCodes error -result {option "-limit" needs a value}
+
+test reconstruct-10.6 "an unknown option fails" -body {
+    ::lull::reconstruct::deconvolve {0 0 0.2 0.2} $tau $period -range 0.3
+} -returnCodes error -match glob -result {unknown option "-range"*}
+
+# ---------------------------------------------------------------------------
+# Acquisitions in the order taken
+# ---------------------------------------------------------------------------
+
+# half the peak, well inside the limit of 0.19
+set clean [list [lmap sample [samples [phase 3]] pedestal $pedestals {
+    expr {$pedestal + 0.5 * ($sample - $pedestal)}
+}] $pedestals]
+set clipped [list [clipped [samples [phase 0]] 0.2] $pedestals]
+set empty   [list $pedestals $pedestals]
+
+proc flags {results} {
+    lmap result $results {
+        dict get $result flag
+    }
+}
+
+test reconstruct-11.1 "only the acquisition after an overflow is flagged" -body {
+    set results [::lull::reconstruct::series \
+        [list $clean $clipped $clean $clean] $tau $period 0.19]
+    list [flags $results] [dict keys [lindex $results 2]] \
+        [expr {abs([dict get [lindex $results 3] amplitude] / $peak - 0.5) < 1e-3}]
+} -result {{{} overflow after_overflow {}} flag 1}
+
+test reconstruct-11.2 "two overflows in a row flag the one after the second" -body {
+    flags [::lull::reconstruct::series \
+        [list $clipped $clipped $clean $clean] $tau $period 0.19]
+} -result {overflow overflow after_overflow {}}
+
+test reconstruct-11.3 "the acquisition after an overflow is not reconstructed" -body {
+    flags [::lull::reconstruct::series [list $clipped $empty $clean] \
+        $tau $period 0.19]
+} -result {overflow after_overflow {}}
+
+test reconstruct-11.4 "an empty series gives no result" -body {
+    ::lull::reconstruct::series {} $tau $period 0.19
+} -result {}
+
+test reconstruct-11.5 "a hit missing elsewhere fails with its acquisition" -body {
+    ::lull::reconstruct::series [list $clean $empty] $tau $period 0.19
+} -returnCodes error -match glob -result "acquisition 1: no hit between S1 and S2*"
+
+test reconstruct-11.6 "three samples in an acquisition fail" -body {
+    ::lull::reconstruct::series \
+        [list $clean [list [lrange [samples [phase 3]] 0 2] $pedestals]] \
+        $tau $period 0.19
+} -returnCodes error -match glob -result "acquisition 1: samples needs exactly four*"
+
+test reconstruct-11.7 "a garbled pedestal after an overflow fails" -body {
+    ::lull::reconstruct::series \
+        [list $clipped [list [samples [phase 3]] {0.7 0.7 x 0.7}]] \
+        $tau $period 0.19
+} -returnCodes error -match glob -result "acquisition 1: pedestals 2 is not*"
+
+test reconstruct-11.8 "an acquisition that is not a pair fails" -body {
+    ::lull::reconstruct::series [list $clean [samples [phase 3]]] \
+        $tau $period 0.19
+} -returnCodes error \
+    -result "acquisition 1 is not a pair of samples and pedestals"
+
+set index 0
+foreach {limit message} {
+    0.2x "limit is not a finite number: \"0.2x\""
+    0    "limit must be positive, got 0"
+    -0.3 "limit must be positive, got -0.3"
+    Inf  "limit is not a finite number: \"Inf\""
+} {
+    test reconstruct-12.$index "series with limit $limit fails" -body {
+        ::lull::reconstruct::series [list $clean] $tau $period $limit
+    } -returnCodes error -result $message
+    incr index
+}
+
+# ---------------------------------------------------------------------------
 # Worst of phases
 # ---------------------------------------------------------------------------
 

@@ -183,9 +183,9 @@ test schedule-read {sample k is read just before the end of slot k, 4T after it 
 # ---------------------------------------------------------------------------
 
 # power-ups already found, VREF listed ahead of the amplifier output
-set lull::channel::state(channel) {xdut.vref 0.9107 xdut.xback.amp_out 0.8974 xdut.sh_out 0.9107}
-set lull::channel::state(channel_quiet) {xdut.vref 0.9107 xdut.sh_out 0.9107}
-set lull::channel::state(channel_readout) {xdut.vref 0.5 vref 0.9089 amp_out 0.9941 xdut.xback.amp_out 0.7}
+set lull::channel::state(settled_channel_1na) {xdut.vref 0.9107 xdut.xback.amp_out 0.8974 xdut.sh_out 0.9107}
+set lull::channel::state(settled_channel_5na) {xdut.vref 0.9107 xdut.sh_out 0.9107}
+set lull::channel::state(settled_channel_readout_1na) {xdut.vref 0.5 vref 0.9089 amp_out 0.9941 xdut.xback.amp_out 0.7}
 
 test idle-order {the amplifier output comes first, VREF second} -body {
     lull::channel::idle channel
@@ -195,13 +195,89 @@ test idle-readout {the readout path alone has both at its top level} -body {
     lull::channel::idle channel_readout
 } -result {0.9941 0.9089}
 
-test idle-missing {a power-up without the amplifier output is an error} -body {
-    lull::channel::idle channel_quiet
-} -returnCodes error -result {the power-up of channel_quiet has no level for xdut.xback.amp_out}
+test idle-leak {each leakage has its own power-up} -body {
+    lull::channel::idle channel 5e-9
+} -returnCodes error -result {the power-up of channel has no level for xdut.xback.amp_out}
 
 test node-top {an unknown top level is an error} -body {
     lull::channel::node channel_spare amp
 } -returnCodes error -result {unknown top level channel_spare or node amp}
+
+# ---------------------------------------------------------------------------
+# Acquisitions in a row and hold-cell plates
+# ---------------------------------------------------------------------------
+
+test schedule-second {the second START is taken at E9 and its run ends at E17} -body {
+    list [format %.4g [expr {1e9 * ([lull::channel::edge [lull::channel::start_edge 1]] - [lull::channel::edge 0])}]] \
+         [format %.4g [expr {1e9 * [lull::channel::stop_time 2]}]]
+} -result {4500 9125}
+
+test controls-two {two acquisitions give two START pulses, E0 and E9 inside each} -body {
+    set path [file join $scratch controls.txt]
+    lull::channel::controls $path 0 3 2
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set rises {}
+    set level 0
+    foreach line [lrange $lines 1 end] {
+        set start [string index [lindex $line 4] 0]
+        if {$start == 1 && $level == 0} {
+            lappend rises [format %.5g [expr {[string trimright [lindex $line 0] n] / 1e3}]]
+        }
+        set level $start
+    }
+    set rises
+} -result {0.4005 4.9005}
+
+set extracted [file join $cases bank_extracted.spice]
+set schematic [file join $cases bank_schematic.spice]
+
+test plates-extracted {each hold node finds its own capacitor, not one of equal level} -body {
+    set circuits [lull::channel::subcircuits $extracted]
+    lmap cell {h0 h1 h2 h3 hr} {lull::channel::capacitor_plates $circuits sh_bank $cell}
+} -result {x8 x2 x36 x39 x28}
+
+test plates-schematic {a capacitor inside a cell subcircuit is found by its path} -body {
+    set circuits [lull::channel::subcircuits $schematic]
+    lmap cell {h0 h3 hr} {lull::channel::capacitor_plates $circuits sh_bank $cell}
+} -result {xc0.xch xc3.xch xcr.xch}
+
+test plates-state {the plates are given as nodes of the power-up} -setup {
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) $extracted
+} -body {
+    set bank xdut.xback.xread.xbank
+    set state [dict create]
+    foreach plate {x8 x2 x36 x39 x28} {
+        dict set state $bank.$plate.1 0.07
+    }
+    lull::channel::plates channel $state
+} -cleanup {
+    array set ::env $saved
+} -result {h0 xdut.xback.xread.xbank.x8.1 h1 xdut.xback.xread.xbank.x2.1 h2 xdut.xback.xread.xbank.x36.1 h3 xdut.xback.xread.xbank.x39.1 hr xdut.xback.xread.xbank.x28.1}
+
+test plates-missing {a plate that the power-up does not hold fails} -setup {
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) $extracted
+} -body {
+    lull::channel::plates channel [dict create xdut.xback.xread.xbank.x8.1 0.07]
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {the power-up has no level for the inner plate xdut.xback.xread.xbank.x2.1}
+
+test plates-two {a hold node with two capacitors fails} -setup {
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) [file join $cases bank_two_plates.spice]
+} -body {
+    lull::channel::plates channel [dict create xdut.xback.xread.xbank.x1.1 0.07]
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {hold node h1 of sh_bank has 2 cap_cmim plates, not one}
+
+test plates-no-bank {a netlist without the bank fails} -body {
+    lull::channel::capacitor_plates [lull::channel::subcircuits $schematic] sh_spare h0
+} -returnCodes error -result {the netlist has no subcircuit sh_spare}
 
 file delete -force $scratch
 cleanupTests

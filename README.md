@@ -92,17 +92,19 @@ and prints signoff/pending. `make layout` draws the bank into
 build/layout/sh_bank.gds, `make drc`, `make lvs` and `make pex` run the
 sign-off command's own checks on it, and `make plot` redraws
 doc/sh_bank.png. `make demo` runs one 4 fC acquisition at the typical corner
-and prints the four samples, the amplitude and the time. Two sweeps stand
-outside sign-off, and their results are recorded in the design notes:
-`make crossings` runs the block benches, acquire and reconstruct at the
-crossings of the corners, and `make ripple-sweep` runs the ripple row at
-every 5 ns step of the ripple's phase. `make records` runs the long records
+and prints the four samples, the amplitude and the time. `make crossings`
+runs the block benches, acquire and reconstruct at the crossings of the
+corners, outside sign-off, and its results are recorded in the design notes.
+`make records` runs the long records
 through the real-number model (linearity, time error over 64 phases and a
 noise Monte Carlo), whose results are in the datasheet, and `make curves`
 draws the datasheet's curves from them. `make flow` takes the sequencer
 through the OpenROAD flow, and `make logic` runs its bench and reset test in
-Icarus. .ci/run prints its elapsed time and
-the CPU time of all that it ran, which must stay under 120 minutes.
+Icarus. `make check` ends with the CPU minutes of each bench
+(bench/cost.tcl), read from the cpu_s figure that every command bench
+prints. The plain deck benches print no CPU time and are listed as not
+measured. .ci/run prints its elapsed time and the CPU time of all that it
+ran, which must stay under 120 minutes.
 
 Four faults are planted by sign-off in a copy of the project: the shield
 divider connected end for end (tests/faults/shield_taps_reversed.patch),
