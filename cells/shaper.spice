@@ -14,8 +14,8 @@ xrpz     in     x      vss           rhigh         w=0.5u  l=61u
 xrd      x      vref   vss           rppd          w=0.5u  l=450u
 
 * RC
-* Ri Ci of 400 ns with the CR part above gives a peaking time of 542 ns at
-* typical and 419 ns at fast_hot (bench tau).
+* Ri Ci of 400 ns with the CR part above gives a peaking time of 545 ns at
+* typical and 412 ns at fast_hot (bench tau).
 xri      x      out    vss           rppd          w=0.5u  l=1600u
 xci      out    vref                 cap_cmim      w=18.2u l=18.2u
 

@@ -10,7 +10,7 @@ on IHP SG13G2 built from sg13_hv devices for 3.0 to 3.6 V and -20 to 85 C.
 A folded-cascode charge amplifier (CSA) integrates the sensor's charge on a
 20 fF feedback capacitor, discharged by a 50 MOhm rhigh line over 16 driven
 shields. A passive pole-zero CR-RC shaper forms a pulse whose peaking time
-is 542 ns at typical, and a two-stage Miller amplifier of gain 4 drives four
+is 545 ns at typical, and a two-stage Miller amplifier of gain 4 drives four
 sample-and-hold cells clocked at 2 MHz. A multiplexer and a
 pseudo-differential source-follower buffer read the cells out against a
 reference cell that holds VREF. Pulse height and arrival time are
@@ -194,7 +194,7 @@ reconstruction's noise. No trim is applied.
 .. code-block:: tcl
 
    package require lull::reconstruct
-   set result [lull::reconstruct::pulse $samples $pedestals 542e-9 500e-9 -limit 0.9]
+   set result [lull::reconstruct::pulse $samples $pedestals 545e-9 500e-9 -limit 0.9]
    dict get $result flag        ;# empty, or overflow
    dict get $result amplitude   ;# volts at OUTP - OUTN
    dict get $result time        ;# seconds after S1

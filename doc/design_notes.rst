@@ -1050,13 +1050,16 @@ amplifier output.
 --------------------
 
 Every bench ran the tau run over 6.5 us and wrote its two waveforms,
-although only the tau and model benches read them. Without a step limit
-ngspice took steps of up to 130 ns on the tail. The run now ends 2.1 us
-after the hit unless the waveforms are asked for, and both lengths hold the
-step to 20 ns, so the peak does not move with the run's length. The run
-takes 1.4 s of CPU at typical against about 16 s. The peaking time moved
-from 544.9 to 542.1 ns at typical, 688.4 ns at slow_cold and 418.9 ns at
-fast_hot (bench tau), and the pulse residue at fast_hot from 4.02% to 3.97%.
+although only the tau and model benches read them. The run now ends 2.1 us
+after the hit unless the waveforms are asked for. With no step limit the
+shorter run would take other steps than the long one, so both hold the step
+to 2 ns and give the same peak, and the short run takes about 3 s of CPU
+against about 16 s. A limit of 20 ns was tried first. It put the peak at
+418.9 ns at fast_hot against 412.3 ns with 5, 2 and 1 ns limits and with
+none, and the reconstruct bench then read the arrival time 16.8 ns rms
+there (phase 0 32 ns early) against 6.9 ns from the same samples with the
+412 ns of the finer steps. The peaking time is now 544.5, 687.9 and
+412.3 ns at typical, slow_cold and fast_hot (bench tau).
 
 9.6 Ripple over ten phases
 --------------------------

@@ -294,8 +294,8 @@ finding with its fix and the row or test that covers it.
      - serious
      - Not made yet. The remedy is a pulse that follows CR-RC to 8 us or a
        correction of the tail. The row stands open where it fails.
-     - project row pileup (reconstruct bench, both hits at phase 3 in one
-       run)
+     - project row pileup (reconstruct bench, 10 fC then 0.5 fC, both at
+       phase 1, in one run)
    * - F4
      - Each nA of leakage moved the amplifier output by about 107 mV. At
        slow_cold 10 fC read -6.0 % with 4 nA, and the noise row held only

@@ -528,8 +528,8 @@ proc lull::channel::capacitor_plates {circuits circuit net} {
 # 1 ns on the flat top. Options: leak, the sensor leakage (A), and waves,
 # 1 to run on over 5.5 us and write the shaper and amplifier outputs as
 # files NAME.shaper and NAME.output for the residue of the pulse shape.
-# The step limit is the same either way, so the peak does not move with
-# the length of the run.
+# The step is held to 2 ns either way, so the peak does not move with the
+# length of the run. A 20 ns limit put the peak 7 ns late at fast_hot.
 proc lull::channel::tau {name args} {
     set options [dict merge {leak 1e-9 waves 0} $args]
     set leak [dict get $options leak]
@@ -551,7 +551,7 @@ proc lull::channel::tau {name args} {
     lappend lines "rbuf    ib_buf  vdd  230k"
     lappend lines ".control"
     lappend lines "save sh_out amp_out vref"
-    lappend lines [format "tran 0.5n %g 0 20n" [expr {$hit + $span}]]
+    lappend lines [format "tran 0.5n %g 0 2n" [expr {$hit + $span}]]
     lappend lines "linearize sh_out amp_out vref"
     lappend lines "let signal = v(sh_out) - v(vref)"
     lappend lines "let output = v(amp_out) - v(vref)"
