@@ -224,11 +224,14 @@ The table below gives every row of the sign-off table with its limit and
 its figure at the three corners, typical (tt, 3.3 V, 27 C), slow_cold (ss,
 3.0 V, -20 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case
 passives). Every figure comes from one run of ``signoff run
-signoff/channel.toml`` by .ci/run on a clean clone of revision 2f68e41,
-which took 1060 s and 95.8 CPU-minutes on 8 cores. The sample-and-hold bank
+signoff/channel.toml`` by .ci/run on a clean clone of revision db651c6,
+which took 1459 s and 155.2 CPU-minutes on 8 cores. Every whole-channel
+bench starts from a state of steady operation, with the hold cells and the
+inner plates of their capacitors at the idle level. The sample-and-hold bank
 is simulated as drawn and extracted (capacitance only) in every
 whole-channel row, and every other block from its schematic with estimated
-wire loads. A dash marks a corner at which the row is not judged.
+wire loads. A dash marks a corner at which the row is not judged, and a
+figure marked open stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -257,44 +260,44 @@ wire loads. A dash marks a corner at which the row is not judged.
      - acquire
    * - amplitude_error
      - 3 %
-     - 0.26
+     - 0.27
      - 0.24
-     - 0.56
+     - 0.61
      - extracted bank
      - reconstruct
    * - arrival_time
      - 20 ns rms
-     - 4.10
-     - 3.51
-     - 7.06
+     - 3.99
+     - 3.61
+     - 7.27
      - extracted bank
      - reconstruct
    * - noise
      - 250 e
      - –
-     - 238.8 (85 C)
+     - 231.2
      - –
      - extracted bank, estimate
      - noise
    * - pedestal_spread
      - 2 mV
-     - 0.41 (worst of 20 samples)
+     - 1.91 (worst of 20)
      - –
      - –
      - extracted bank
      - pedestal
    * - ripple
      - 200 e
-     - 47.6
-     - 40.8
-     - 61.1
+     - 53.5
+     - 38.9
+     - 80.7
      - extracted bank
      - ripple
    * - test_steps
      - 15 ns
-     - 1.96
-     - 1.79
-     - 3.33
+     - 1.90
+     - 1.84
+     - 3.39
      - extracted bank
      - testmode
    * - test_monotonic
@@ -313,15 +316,15 @@ wire loads. A dash marks a corner at which the row is not judged.
      - acquire
    * - csa_stability
      - 60 deg at least
-     - 64.9
-     - 65.4
-     - 65.9
+     - 62.3
+     - 63.1
+     - 63.4
      - schematic
      - csa_loop
    * - amp_stability
      - 60 deg at least
-     - 76.4
-     - 78.4
+     - 76.5
+     - 78.5
      - 74.5
      - schematic
      - amp_loop
@@ -341,72 +344,114 @@ wire loads. A dash marks a corner at which the row is not judged.
      - powerup
    * - model_agreement
      - 3 %
-     - 0.17
-     - 0.18
-     - 0.08
+     - 0.15
+     - 0.14
+     - 0.04
      - model against extracted bank
      - model
    * - logic_bench
      - 0
-     - 0 (8534 checks)
+     - 0
      - –
      - –
      - RTL
      - logic
    * - logic_reset
      - 0
-     - 0 (10604 checks)
+     - 0
      - –
      - –
      - RTL
      - logic
    * - setup_slack
      - 0 ns at least
-     - 17.30 (worst of slow and fast)
+     - 17.30
      - –
      - –
-     - routed layout
+     - routed sequencer
      - flow
    * - hold_slack
      - 0 ns at least
-     - 0.096 (worst of slow and fast)
+     - 0.096
      - –
      - –
-     - routed layout
+     - routed sequencer
      - flow
    * - route_violations
      - 0
      - 0
      - –
      - –
-     - routed layout
+     - routed sequencer
      - flow
-   * - recovery
-     - 3 %
-     - 0.001
-     - 0.054
-     - 0.053
+   * - start_state_mv
+     - 0.2 mV
+     - 0.084
+     - 0.041
+     - 0.140
      - extracted bank
-     - recovery
+     - acquire
+   * - pedestal_spread_corners
+     - 2 mV
+     - –
+     - 1.93
+     - 0.58
+     - extracted bank, no mismatch
+     - pedestal
+   * - pileup
+     - 3 %
+     - 3.83 (open)
+     - 10.25 (open)
+     - 0.04
+     - extracted bank
+     - reconstruct
+   * - leakage_amplitude
+     - 3 %
+     - 0.17
+     - 21.06 (open)
+     - 0.70
+     - extracted bank
+     - leakage
+   * - linear_range_fc
+     - 12 fC at least
+     - 20.0
+     - 14.6
+     - 20.0
+     - extracted bank
+     - reconstruct
+   * - csa_stability_small_sensor
+     - 60 deg at least
+     - 57.3 (open)
+     - 58.9 (open)
+     - 56.4 (open)
+     - schematic
+     - csa_loop
+   * - model_agreement_slow_cold
+     - 3 %
+     - –
+     - 0.14
+     - –
+     - model against extracted bank
+     - model
    * - peaking_time
      - 400 ns at least
-     - 545
+     - 544
      - 688
      - 412
      - schematic
      - tau
    * - pulse_residue
      - 5 %
-     - 2.46
-     - 1.66
-     - 4.02
+     - 2.48
+     - 1.67
+     - 4.06
      - schematic
      - tau
    * - csa_exponential
      - 2 %
-     - 0.75
-     - 0.50
-     - 1.13
+     - 2.39 (open)
+     - 1.76
+     - 3.46 (open)
      - schematic
      - csa_step
    * - shifter_delay
@@ -431,12 +476,33 @@ wire loads. A dash marks a corner at which the row is not judged.
      - extracted bank
      - each bench
 
-The rows from recovery down are the project's own. The held-peak gain
-(OUTP - OUTN, reconstructed peak over charge, fitted at 4 fC by the
+The rows from start_state_mv down are the project's own. The held-peak
+gain (OUTP - OUTN, reconstructed peak over charge, fitted at 4 fC by the
 reconstruct bench) is 67.2 mV/fC at typical, the datasheet gain of the
-function rows, 66.3 mV/fC at slow_cold and 65.9 mV/fC at fast_hot.
-Stretch rows gate nothing. The arrival-time stretch row (8 ns) is met with
-7.06 ns at fast_hot, and the noise stretch row (150 e) is not, with 238.8 e.
+function rows, 66.3 mV/fC at slow_cold and 65.9 mV/fC at fast_hot. Stretch
+rows gate nothing. The arrival-time stretch row (8 ns) is met with 7.27 ns
+at fast_hot, and the noise stretch row (150 e) is not, with 231.2 e.
+
+The charge range at each corner is the linear range of the reconstruct
+bench: 0.5 fC up to the charge read within 3 % at phase 1, found on a
+ladder of 10, 14 and 20 fC. The largest held sample there is the limit that
+lull::reconstruct takes to flag an overflow (section 4). The table below
+gives both, and a range of 20 fC means at least 20 fC, the ladder's top.
+
+=========  ==================  ===============================
+Corner     Linear range (fC)   Largest held sample there (mV)
+=========  ==================  ===============================
+typical    20 or more          1289
+slow_cold  14.6                893
+fast_hot   20 or more          1319
+=========  ==================  ===============================
+
+Steady operation is judged by its own rows. The acquisition after a 10 fC
+hit carries that pulse's tail, so 0.5 fC read there is 3.8 % low at typical
+and 10.3 % low at slow_cold (row pileup, open). With 5 nA of sensor leakage
+the amplifier output rests at 1.63 V at slow_cold against 1.10 V with 1 nA,
+and 10 fC then reads 21 % low (row leakage_amplitude, open). Every row but these two holds
+at the sensor model's 1 nA, and the noise row is given there.
 
 6 Noise estimate
 ================
@@ -452,10 +518,15 @@ diagonal, and the reference capacitor's kT/C in every element, because one
 held reference is subtracted from all four samples. The matrix is weighted
 by the partial derivatives of the reconstructed peak with respect to A0 to
 A3 and converted to electrons with the gain of a 4 fC run at the same
-corner and phase. The worst of the eight phases is the figure.
+corner and phase. The worst of the eight phases is the figure. The spectrum
+is taken at the amplifier output, so that gain and the buffer's noise are
+divided by the path gain from the amplifier output to OUTP - OUTN. The path
+is read once, at S2 of the phase whose S2 lies flattest on the pulse
+(phase 0, 469 ns after the hit, 0.930), and used at every phase, because a
+sample on the pulse's steep edge reads the path high.
 
-The worst phase is phase 7, 238.8 e, and phase 0 gives 202.9 e. The
-contributions at phase 7, through the same covariance and weights, are given
+The worst phase is phase 5, 231.2 e, and phase 0 gives 202.9 e. The
+contributions at phase 5, through the same covariance and weights, are given
 below (noise bench, CI run of section 5). They add in quadrature to the
 bench's figure.
 
@@ -464,40 +535,42 @@ bench's figure.
    :widths: 60 40
 
    * - Source
-     - Electrons rms, phase 7
+     - Electrons rms, phase 5
    * - Rf line, 16 segments
-     - 206.6
+     - 200.2
    * - Sensor leakage, 1 nA
-     - 73.6
+     - 71.4
    * - Amplifier
-     - 59.1
+     - 56.8
    * - CSA input device
-     - 35.4
+     - 34.2
    * - Shaper
-     - 35.3
+     - 34.1
    * - VREF buffer
-     - 30.3
+     - 29.3
    * - CSA folding source
-     - 28.8
+     - 27.8
    * - CSA, other devices
-     - 26.0
+     - 25.1
    * - Output buffer
-     - 16.3
+     - 16.4
    * - Bias
-     - 10.7
+     - 10.4
    * - kT/C, hold and reference
-     - 9.1
+     - 8.8
    * - Shield divider
-     - 3.5
+     - 3.4
    * - Total
-     - 238.8
+     - 231.2
 
 The noise Monte Carlo of ``make records`` checks the noise code. It adds
 2000 seeded draws of the worst phase's covariance to the levels that the
 model's four cells take for a 4 fC hit, and reconstructs each. Its rms is
-230.9 e against the estimate's 238.8 e, 3.3% lower, about twice the
-Monte Carlo's standard error of 1.6% (model with the parameters of the model
-bench at slow_cold and 85 C, revision 2c87869).
+230.9 e against the estimate's 238.8 e of that revision at phase 7, 3.3%
+lower, about twice the Monte Carlo's standard error of 1.6% (model with the
+parameters of the model bench at slow_cold and 85 C, revision 2c87869). It
+was made before the path gain was read at a flat sample and has not been
+run again.
 
 7 Real-number model
 ===================
@@ -566,7 +639,7 @@ run of section 5.
    * - tau, peaking time
      - ns
      - CSA and shaper with the amplifier as load, 4 fC, peak of the shaper output
-     - 544.9
+     - 544.5
      - 687.9
      - 412.3
    * - g_sh, shaper gain
@@ -631,10 +704,12 @@ The model bench writes these parameters into its run folder, runs the model
 for 4 fC at phase 3, runs the whole channel for the same hit, and
 reconstructs both with lib/reconstruct.tcl, with the same tau and each with
 its own pedestals. model_agreement is the difference of the two peaks as a
-percentage of the transistors'. It is 0.17% at typical, 0.18% at slow_cold and 0.08% at fast_hot, with
-the model low at each (section 5). The planted fault
-of the shaper's integrating resistor drawn 600 um long instead of 1600 um
-moves the model's peaking time and fails the row at typical and slow_cold.
+percentage of the transistors'. It is 0.15% at typical, 0.14% at
+slow_cold and 0.04% at fast_hot, with the model low at each (section 5).
+The planted fault of the shaper's integrating resistor drawn 600 um long
+instead of 1600 um moves the model's peaking time and fails the row at
+slow_cold, the corner at which sign-off plants it (row
+model_agreement_slow_cold).
 
 7.4 Long records
 ----------------
@@ -748,15 +823,28 @@ The noise estimate against the hit's delay after S1 at slow_cold and 85 C
 11 Open items
 =============
 
-Every binding row is met at every corner in the run of section 5, both
-configurations end in SIGNOFF PASS, and signoff/pending lists nothing. The
-items below are left as they stand.
+The binding rows of the specification are met at every corner in the run
+of section 5. The channel's configuration ends in SIGNOFF OPEN, because the
+four project rows below stand in signoff/pending, and the bank's ends in
+SIGNOFF PASS.
 
-* The noise stretch row (150 e) is missed with 238.8 e. The thermal noise of
-  the Rf line alone gives 206.6 e at the worst phase, so the stretch row
+* pileup: 0.5 fC read in the acquisition right after 10 fC is 3.8 % low at
+  typical and 10.3 % low at slow_cold. The first pulse departs from CR-RC
+  4 to 8 us after the hit, and no remedy is built yet.
+* leakage_amplitude: with 5 nA of leakage 10 fC reads 21 % low at
+  slow_cold, where the leakage's DC path lifts the amplifier output to
+  1.63 V and the buffer runs out of range.
+* csa_stability_small_sensor: with a 100 fF sensor and VREF from the bias
+  block the CSA loop keeps 56.4 to 58.9 degrees against 60.
+* csa_exponential: with VREF from the bias block the CSA step deviates up to
+  3.46 % from one exponential against 2 %, because VREF moves with the
+  shield divider's current.
+* The whole of .ci/run takes 155.2 CPU-minutes against the project's budget
+  of 120 (design notes, note 9.10).
+* The noise stretch row (150 e) is missed with 231.2 e. The thermal noise of
+  the Rf line alone gives 200.2 e at the worst phase, so the stretch row
   needs a different feedback element, not a smaller correction. The limit
-  of 250 e is met with 4.5% of margin. An aim of 225 e for a 10% margin was
-  set in the design notes and is not reached.
+  of 250 e is met with 7.5% of margin.
 * The model is linear. It has no saturation, so its linearity record checks
   the reconstruction and not the circuit. Its pole-zero cancellation is
   ideal, and faults that keep the pulse close to a CR-RC shape are followed
@@ -765,5 +853,6 @@ items below are left as they stand.
   small. The flow's own LVS and a KLayout DRC of the sequencer's routed
   layout were not run, because the flow's ``make lvs`` fails as installed
   and no row asks for them.
-* The model bench compares one hit at one phase. The long records ran at
-  typical only, and the noise Monte Carlo at slow_cold and 85 C only.
+* The model bench compares one hit at one phase. The long records of
+  section 7.4 and the crossings of the design notes (section 6) were made
+  on earlier revisions and have not been run again.

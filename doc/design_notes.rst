@@ -1030,7 +1030,9 @@ at slow_cold (127.83 to 123.34 mV), against 2 mV (bench pedestal, nominal
 circuit, extracted bank). The 20 mismatch samples of the specification's
 row run at typical. At the extreme corners the project's row
 pedestal_spread_corners runs the nominal circuit, because 20 samples at
-each would cost about 40 CPU-minutes. The slope is not repaired yet.
+each would cost about 40 CPU-minutes. The 20 samples at typical give up to
+1.91 mV, and the nominal circuit 0.58 mV at fast_hot (CI run of revision
+db651c6). The slope is not repaired yet.
 
 9.4 Leakage
 -----------
@@ -1116,3 +1118,60 @@ noise through one RC pole, the hold, reference and buffer terms alone and
 together, and an ngspice .noise run of an RC through lull::noise::enc to a
 closed-form figure in electrons. Each of 36 factors of 2 or sqrt(2) put into
 a scratch copy of the chain failed at least one test.
+
+9.9 Planted faults on passing rows
+----------------------------------
+
+Sign-off counts a fault as caught only when it turns a passing item into a
+failing one. With the loop benches at the channel's own VREF the row
+csa_exponential misses at typical and fast_hot on the clean circuit, so the
+reversed shield taps could catch nothing there. The reversed divider also
+breaks the bootstrap of the discharge loop, and the CSA loop then keeps
+42.6, 42.4 and 44.0 degrees at typical, slow_cold and fast_hot against 62
+to 63 degrees (bench csa_loop on a copy with the fault), so the fault now
+fails csa_stability. The shaper fault reruns the model bench, the most
+costly fault, at every corner of its row. It moved the model 4.7 % from the
+transistors at slow_cold and 3.2 % at typical (peaking time with the 20 ns
+step of note 9.5, bench model on a copy with the fault), so it now runs on a
+row that repeats model_agreement at slow_cold alone.
+
+9.10 CPU time of sign-off
+-------------------------
+
+The whole of .ci/run on a clean clone of revision db651c6 took 1459 s and
+155.2 CPU-minutes on 8 cores, against 103.9 CPU-minutes for revision
+fb1070c before steady operation and the project's budget of 120. Each
+command bench prints its CPU time, and make check ends with the table below
+(the plain deck benches print none and are left out). The faults, the bank's
+configuration, the tests and the build took the remaining 7 minutes.
+
+===========  ======  ===========  ==========================================
+Bench        Points  CPU-minutes  Runs at each point
+===========  ======  ===========  ==========================================
+reconstruct  3       41.34        23 acquisitions, the pile-up's second one
+                                  and the 14 and 20 fC of the linear range
+ripple       3       28.89        12 acquisitions, ten ripple phases
+pedestal     22      22.12        power-up and one idle acquisition
+testmode     3       16.78        9 acquisitions
+leakage      3       12.98        7 acquisitions with 5 nA
+model        3       11.51        block runs and 2 acquisitions
+noise        1       5.90         .noise and 9 acquisitions
+acquire      3       5.55         3 acquisitions
+powerup      3       1.38         one power-up
+flow         1       1.18         OpenROAD flow of the sequencer
+tau          3       0.28         one tau run
+logic        1       0.06         Icarus bench and reset test
+===========  ======  ===========  ==========================================
+
+Three cuts paid for part of the new rows. The tau runs that no bench reads
+as waveforms stop at 2.1 us and write no files (note 9.5, about 5
+CPU-minutes), the recovery bench became the second acquisition of the
+reconstruct bench's 10 fC run at phase 1, and the shaper fault reruns the
+model bench at slow_cold alone (note 9.9). The ten ripple phases (about
+22 CPU-minutes over the one phase before), the leakage bench and the
+whole-channel pedestals still leave the run 35 CPU-minutes over its budget.
+A whole-channel acquisition takes 30 to 45 s of CPU, and 80 % of that is
+the evaluation of the devices (ngspice's matrix load), of which the 13
+level shifters and their 13 kit buffers hold 208 of the 364 MOS devices.
+No cut found keeps every row at every corner, so the budget stands open in
+signoff/pending.

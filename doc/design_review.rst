@@ -418,8 +418,9 @@ the row or run that covers it.
        minutes of each bench. tau runs whose waveforms no bench reads stop
        at 2.1 us and write no files. The recovery bench became one run of
        the reconstruct bench, and the pedestal row's extreme corners run
-       without mismatch.
-     - the CPU time that .ci/run prints
+       without mismatch. The run still takes 155.2 CPU-minutes against 120
+       and stands open in signoff/pending.
+     - the CPU time that .ci/run prints (revision db651c6)
    * - A6
      - A Liberty file without timing arcs hides the 0.096 ns hold slack,
        the noise row cannot hold at 5 nA, and a clipped hit spoils the next

@@ -24,48 +24,73 @@ The table below gives the figure of each row of the specification at the
 typical corner and the worst over the three corners (typical; slow_cold at
 3.0 V and -20 C; fast_hot at 3.6 V and 85 C). Every figure comes from one
 run of `signoff run signoff/channel.toml` by .ci/run on a clean clone of
-revision 2f68e41 (1060 s and 95.8 CPU-minutes for the whole of .ci/run on
-8 cores). The sample-and-hold bank is simulated as drawn and extracted
-(capacitance only), and every other block from its schematic. The noise figure is an
-estimate from .noise and kT/C, as the specification asks, at slow_cold and
-85 C. The bank's own configuration, signoff/sh_bank.toml, passes DRC, LVS,
-extraction and its own row in the same run. Both configurations end in
-SIGNOFF PASS, and signoff/pending lists nothing. The datasheet,
-doc/datasheet.rst, gives every row at every corner.
+revision db651c6 (1459 s and 155.2 CPU-minutes for the whole of .ci/run on
+8 cores). Every bench starts from a state of steady operation, with the
+hold cells and the inner plates of their capacitors at the idle level, and
+the pedestal row is judged on the whole channel with its sensor. The
+sample-and-hold bank is simulated as drawn and extracted (capacitance only),
+and every other block from its schematic. The noise figure is an estimate
+from .noise and kT/C, as the specification asks, at slow_cold and 85 C. The
+bank's own configuration, signoff/sh_bank.toml, passes DRC (the kit's
+KLayout deck without antenna or density rules), LVS, extraction and its own
+row in the same run and ends in SIGNOFF PASS. The channel's configuration
+ends in SIGNOFF OPEN, because four of the project's own rows stand in
+signoff/pending. The datasheet, doc/datasheet.rst, gives every row at every
+corner.
 
 | Row | Limit | Typical | Worst | Source | Bench |
 |---|---|---|---|---|---|
 | function_typical, function | 3.6 to 4.4 fC, 3 to 5 fC | 3.99 fC | 3.91 fC | extracted bank | acquire |
-| amplitude_error | 3 % | 0.26 % | 0.56 % | extracted bank | reconstruct |
-| arrival_time | 20 ns rms | 4.1 ns | 7.1 ns | extracted bank | reconstruct |
-| noise | 250 e | | 238.8 e | extracted bank, estimate | noise |
-| pedestal_spread | 2 mV | | 0.41 mV (20 samples) | extracted bank | pedestal |
-| ripple | 200 e | 48 e | 61 e | extracted bank | ripple |
-| test_steps | 15 ns | 2.0 ns | 3.3 ns | extracted bank | testmode |
+| amplitude_error | 3 % | 0.27 % | 0.61 % | extracted bank | reconstruct |
+| arrival_time | 20 ns rms | 4.0 ns | 7.3 ns | extracted bank | reconstruct |
+| noise | 250 e |  | 231.2 e | extracted bank, estimate | noise |
+| pedestal_spread | 2 mV |  | 1.91 mV (20 samples) | extracted bank | pedestal |
+| ripple | 200 e | 53.5 e | 80.7 e | extracted bank | ripple |
+| test_steps | 15 ns | 1.90 ns | 3.39 ns | extracted bank | testmode |
 | test_monotonic | 0 | 0 | 0 | extracted bank | testmode |
-| power | 3 mW | 2.66 mW | | extracted bank | acquire |
-| startup | 20 us | 6.2 us | 8.7 us | extracted bank | powerup |
-| csa_stability | 60 deg | 64.9 deg | 64.9 deg | schematic | csa_loop |
-| amp_stability | 60 deg | 76.4 deg | 74.5 deg | schematic | amp_loop |
-| vref_stability | 60 deg | 67.0 deg | 64.2 deg | schematic | vref_loop |
-| model_agreement | 3 % | 0.17 % | 0.18 % | model against extracted bank | model |
-| logic_bench | 0 | 0 | | RTL, 8534 checks | logic |
-| logic_reset | 0 | 0 | | RTL, 10604 checks | logic |
-| setup_slack | 0 ns at least | | 17.30 ns | routed sequencer, slow and fast | flow |
-| hold_slack | 0 ns at least | | 0.096 ns | routed sequencer, slow and fast | flow |
-| route_violations | 0 | | 0 | routed sequencer | flow |
+| power | 3 mW | 2.66 mW | 2.66 mW | extracted bank | acquire |
+| startup | 20 us | 6.25 us | 8.66 us | extracted bank | powerup |
+| csa_stability | 60 deg at least | 62.3 deg | 62.3 deg | schematic | csa_loop |
+| amp_stability | 60 deg at least | 76.5 deg | 74.5 deg | schematic | amp_loop |
+| vref_stability | 60 deg at least | 67.0 deg | 64.2 deg | schematic | vref_loop |
+| model_agreement | 3 % | 0.15 % | 0.15 % | model against extracted bank | model |
+| logic_bench | 0 | 0 | 0 | RTL | logic |
+| logic_reset | 0 | 0 | 0 | RTL | logic |
+| setup_slack | 0 ns at least | 17.30 ns | 17.30 ns | routed sequencer, slow and fast | flow |
+| hold_slack | 0 ns at least | 0.096 ns | 0.096 ns | routed sequencer, slow and fast | flow |
+| route_violations | 0 | 0 | 0 | routed sequencer | flow |
 
-The project's own rows hold as well: recovery (a 0.5 fC hit after a 10 fC
-hit, 0.05% at the most against 3%), peaking_time (412 ns at fast_hot against
-400 ns), pulse_residue (4.0% against 5%), csa_exponential (1.13% against
-2%), shifter_delay (1.24 ns against 5 ns), shifter_skew (0.15 ns against
-0.5 ns), and the reruns_* rows, which are 0 in every bench. The stretch row
-of arrival time is met (7.1 ns against 8 ns), and that of noise is missed
-(238.8 e against 150 e). The nominal held-peak gain is 67.2 mV/fC at
+The project's own rows judge steady operation. Two idle acquisitions in a
+row agree within 0.14 mV (start_state_mv, 0.2 mV at most), the pedestal
+spread without mismatch is 1.93 mV at slow_cold and 0.58 mV at fast_hot
+(pedestal_spread_corners), and the linear range is 20 fC or more at typical
+and fast_hot and 14.6 fC at slow_cold (linear_range_fc, 12 fC at least).
+The rows peaking_time (412 ns at fast_hot against 400 ns), pulse_residue
+(4.1% against 5%), shifter_delay (1.24 ns against 5 ns), shifter_skew
+(0.15 ns against 0.5 ns) and every reruns_* row (0) hold. Four rows are
+missed and stand in signoff/pending.
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| pileup (0.5 fC after 10 fC) | 3 % | 3.83 % | 10.25 % | 0.04 % | reconstruct |
+| leakage_amplitude (5 nA) | 3 % | 0.17 % | 21.06 % | 0.70 % | leakage |
+| csa_stability_small_sensor (100 fF) | 60 deg at least | 57.3 deg | 58.9 deg | 56.4 deg | csa_loop |
+| csa_exponential | 2 % | 2.39 % | 1.76 % | 3.46 % | csa_step |
+
+The last two follow from the loop benches now running at the channel's own
+VREF from its bias block instead of an ideal 0.75 V source. The stretch row
+of arrival time is met (7.3 ns against 8 ns), and that of noise is missed
+(231.2 e against 150 e). The nominal held-peak gain is 67.2 mV/fC at
 typical (OUTP - OUTN, reconstructed peak over charge, bench reconstruct),
 and the peaking time of the CSA and shaper is 545 ns at typical, 688 ns at
 slow_cold and 412 ns at fast_hot. The figures at the crossings of the
-corners are in the design notes (section 6).
+corners are in the design notes (section 6). They were made on an earlier
+revision and have not been run again.
+
+.ci/run took 155.2 CPU-minutes, over the project's budget of 120, because
+the ten ripple phases, the leakage bench and the whole-channel pedestals
+now run at every corner. The cost of each bench is printed by `make check`
+and given in the design notes (note 9.10).
 
 ## Use
 
@@ -108,9 +133,10 @@ ran, which must stay under 120 minutes.
 
 Four faults are planted by sign-off in a copy of the project: the shield
 divider connected end for end (tests/faults/shield_taps_reversed.patch),
-which fails csa_exponential, the shaper's integrating resistor drawn 600 um
+which fails csa_stability, the shaper's integrating resistor drawn 600 um
 long instead of 1600 um (tests/faults/shaper_ri_digit.patch), which fails
-model_agreement, the bank's dummies wired to the phase of their own switch
+model_agreement at slow_cold (row model_agreement_slow_cold), the bank's
+dummies wired to the phase of their own switch
 (tests/faults/dummy_phase.patch), which fails LVS, and the test pulse fired
 one CLK16 period late (tests/faults/injection_phase_off_by_one.patch),
 which fails logic_bench.
