@@ -21,17 +21,20 @@ proc largest {samples} {
     tcl::mathfunc::max {*}[lmap sample $samples pedestal $pedestals {expr {$sample - $pedestal}}]
 }
 
-proc hit {charge phase} {
+# One run of a hit, returned with its reconstruction under "result".
+# Options go to lull::channel::acquire.
+proc hit {charge phase args} {
     global tau pedestals period
-    set run [lull::channel::acquire q${charge}_p$phase charge $charge phase $phase]
-    lull::reconstruct::pulse [dict get $run samples] $pedestals $tau $period
+    set run [lull::channel::acquire q${charge}_p$phase charge $charge phase $phase {*}$args]
+    dict set run result [lull::reconstruct::pulse [dict get $run samples] $pedestals $tau $period]
+    return $run
 }
 
 # arrival time, 4 fC at eight phases
 set squares 0.0
 set amplitudes [dict create]
 foreach phase {0 1 2 3 4 5 6 7} {
-    set result [hit 4 $phase]
+    set result [dict get [hit 4 $phase] result]
     set error [expr {[lull::channel::sample_time 1] + [dict get $result time]
                      - [lull::channel::hit_time $phase]}]
     set squares [expr {$squares + $error * $error}]
@@ -52,11 +55,11 @@ foreach phase {1 5} {
         # The 10 fC run at phase 1 goes on into the acquisition after it,
         # which takes 0.5 fC for the pile-up below.
         set then [expr {$charge == 10 && $phase == 1 ? {{charge 0.5 phase 1}} : {}}]
-        set run [lull::channel::acquire q${charge}_p$phase charge $charge phase $phase then $then]
+        set run [hit $charge $phase then $then]
         if {$then ne ""} {
             set pileup [lindex [dict get $run later] 0]
         }
-        set amplitude [dict get [lull::reconstruct::pulse [dict get $run samples] $pedestals $tau $period] amplitude]
+        set amplitude [dict get $run result amplitude]
         set error [expr {$amplitude / ($charge * $gain) - 1}]
         lappend errors [expr {abs($error)}]
         set label [string map {. p} $charge]
@@ -70,8 +73,8 @@ lull::sim::figure amplitude_error_pct [expr {100 * [lull::reconstruct::worst $er
 # range's end is the limit beyond which the reconstruction flags a sample.
 set charges {10 14 20}
 foreach charge [lrange $charges 1 end] {
-    set run [lull::channel::acquire q${charge}_p1 charge $charge phase 1]
-    set amplitude [dict get [lull::reconstruct::pulse [dict get $run samples] $pedestals $tau $period] amplitude]
+    set run [hit $charge 1]
+    set amplitude [dict get $run result amplitude]
     dict set ladder $charge,1 [list [expr {$amplitude / ($charge * $gain) - 1}] [largest [dict get $run samples]]]
     lull::sim::figure amplitude_error_q${charge}_p1_pct [expr {100 * [lindex [dict get $ladder $charge,1] 0]}]
 }

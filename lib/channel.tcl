@@ -437,7 +437,12 @@ proc lull::channel::idle {top {leak 1e-9}} {
 # in the bench's own netlist, drawn or schematic, through any level of
 # subcircuits, and each must be a node of the power-up.
 proc lull::channel::plates {top state} {
-    set circuits [subcircuits [lull::sim::setting netlist]]
+    variable netlists
+    set path [lull::sim::setting netlist]
+    if {![info exists netlists($path)]} {
+        set netlists($path) [subcircuits $path]
+    }
+    set circuits $netlists($path)
     set bank [node $top bank]
     set found [dict create]
     foreach cell {h0 h1 h2 h3 hr} {
@@ -492,7 +497,6 @@ proc lull::channel::capacitor_plates {circuits circuit net} {
     set paths {}
     foreach words [dict get $circuits $circuit lines] {
         set nodes {}
-        set model ""
         foreach word [lrange $words 1 end] {
             if {[string match *=* $word]} break
             lappend nodes $word
