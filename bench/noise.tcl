@@ -35,9 +35,7 @@ set flattest [lindex [lsort -real -index 1 [lmap phase $phases {
     set after [expr {[lull::channel::sample_time 2] - [lull::channel::hit_time $phase]}]
     list $phase [expr {abs(1.0 / $after - 1.0 / $tau)}]
 }]] 0 0]
-set run [lindex $runs $flattest]
-set swing [expr {[lindex [dict get $run amplifier] 2] - [lindex [dict get $pedestal amplifier] 2]}]
-set path [expr {([lindex [dict get $run samples] 2] - [lindex $pedestals 2]) / $swing}]
+set path [lull::noise::path_gain [lindex $runs $flattest] $pedestal 2]
 lull::sim::figure path_phase $flattest
 lull::sim::figure path $path
 
@@ -46,13 +44,14 @@ set inputs {}
 foreach phase $phases run $runs {
     set samples [lmap a [dict get $run samples] b $pedestals {expr {$a - $b}}]
     set peak [dict get [lull::reconstruct::deconvolve $samples $tau $period] amplitude]
-    set gain [expr {[lull::noise::gain_per_electron $peak 4] / $path}]
+    set referred [lull::noise::refer [lull::noise::gain_per_electron $peak 4] \
+        [dict get $spectra buffer_total] $path]
     set enc [lull::noise::enc [dict get $spectra spectrum] -samples $samples \
-        -tau $tau -period $period -gain $gain -celsius $celsius \
-        -hold [list $hold $hold $hold $hold] -reference $hold \
-        -buffer [expr {[dict get $spectra buffer] / $path ** 2}]]
+        -tau $tau -period $period -gain [dict get $referred gain] \
+        -celsius $celsius -hold [list $hold $hold $hold $hold] \
+        -reference $hold -buffer [dict get $referred buffer]]
     lappend results $enc
-    lappend inputs [list $samples $gain $path]
+    lappend inputs [list $samples $referred]
     lull::sim::figure enc_p${phase}_e $enc
 }
 set worst [lull::reconstruct::worst $results]
@@ -61,12 +60,14 @@ lull::sim::figure enc_e $worst
 # Breakdown at the worst phase through the same covariance and weights.
 # The squares of the parts add up to enc_e.
 set worst_phase [lsearch -exact -real $results $worst]
-lassign [lindex $inputs $worst_phase] samples gain path
+lassign [lindex $inputs $worst_phase] samples referred
+set gain [dict get $referred gain]
+set buffer [dict get $referred buffer]
 
 # The worst phase's covariance, for the noise Monte Carlo of the model
 set lags [lull::noise::covariance [lull::noise::read_spectrum [dict get $spectra spectrum]] $period 4]
 set rows [lull::noise::matrix $lags -hold [list $hold $hold $hold $hold] -reference $hold \
-    -buffer [expr {[dict get $spectra buffer] / $path ** 2}] -celsius $celsius]
+    -buffer $buffer -celsius $celsius]
 lull::noise::write_matrix [file join [lull::sim::folder] covariance.txt] $worst_phase $worst $gain $rows
 set groups {
     line        {\.xcsa\.xcore\.xrf\d+\.}
@@ -92,6 +93,6 @@ set weights [lull::noise::weights $samples $tau $period]
 set sampled [lull::noise::matrix {0 0 0 0} -hold [list $hold $hold $hold $hold] \
     -reference $hold -celsius $celsius]
 lull::sim::figure enc_ktc_e [lull::noise::electrons [lull::noise::variance $weights $sampled] $gain]
-set buffered [lull::noise::matrix {0 0 0 0} -buffer [expr {[dict get $spectra buffer] / $path ** 2}]]
+set buffered [lull::noise::matrix {0 0 0 0} -buffer $buffer]
 lull::sim::figure enc_buffer_e [lull::noise::electrons [lull::noise::variance $weights $buffered] $gain]
 lull::sim::summary

@@ -1119,6 +1119,17 @@ together, and an ngspice .noise run of an RC through lull::noise::enc to a
 closed-form figure in electrons. Each of 36 factors of 2 or sqrt(2) put into
 a scratch copy of the chain failed at least one test.
 
+The path gain and the referral of the gain and of the buffer's rms noise to
+amp_out are now made by lull::noise::path_gain and lull::noise::refer. Their
+tests carry buffer noise alone through the estimate at paths of 0.5, 1 and 2,
+which must give the same electrons as the closed form, and check the
+referred gain against the output gain over the path. Dividing the buffer
+variance by the path instead of its square, multiplying the gain by the path
+and doubling the variance made from the rms were each put into the library
+in turn, and each failed three tests. The noise bench at slow_cold and 85 C
+printed the same figures and wrote the same covariance file before and after
+the move (231.24 e at phase 5, path 0.93023).
+
 9.9 Planted faults on passing rows
 ----------------------------------
 

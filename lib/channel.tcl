@@ -586,7 +586,7 @@ proc lull::channel::tau {name args} {
 
 # .noise of the signal path to the amplifier output, written to a spectrum
 # file and, device by device, to a binary raw file, and the integrated
-# output noise of the buffer pair with its inputs held (V^2). The sensor
+# output noise of the buffer pair with its inputs held (V rms). The sensor
 # leakage is a diode, so its shot noise is in.
 proc lull::channel::spectra {name} {
     set file [file join [lull::sim::folder] $name.spectrum]
@@ -620,7 +620,7 @@ proc lull::channel::spectra {name} {
     set text [lull::sim::deck "noise spectra $name" [join $lines \n]]
     set found [lull::sim::values [lull::sim::run $name $text]]
     set total [lull::sim::pick $found buffer_total]
-    return [dict create spectrum $file devices $devices buffer [expr {$total ** 2}]]
+    return [dict create spectrum $file devices $devices buffer_total $total]
 }
 
 package provide lull::channel 1.0

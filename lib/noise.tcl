@@ -7,8 +7,8 @@ package require lull::reconstruct 1.0
 
 namespace eval ::lull::noise {
     namespace export read_spectrum covariance matrix weights variance \
-        electrons gain_per_electron enc device_totals group_spectra \
-        contributions
+        electrons gain_per_electron path_gain refer enc device_totals \
+        group_spectra contributions
 
     variable boltzmann 1.380649e-23
     variable electron  1.602176634e-19
@@ -281,6 +281,62 @@ proc ::lull::noise::electrons {variance gain} {
             "negative variance $variance"
     }
     expr {sqrt($variance) / $gain}
+}
+
+# ---------------------------------------------------------------------------
+# Readout path
+# ---------------------------------------------------------------------------
+
+# Gain from amp_out to OUTP - OUTN at one sample, from a run and its
+# pedestal run as lull::channel::acquire returns them (held samples and
+# amp_out at each CLK edge).
+proc ::lull::noise::path_gain {run pedestal {sample 2}} {
+    set values {}
+    foreach dictionary [list $run $pedestal] label {run pedestal} {
+        foreach key {samples amplifier} {
+            if {![dict exists $dictionary $key]} {
+                return -code error -errorcode {LULL NOISE VALUE} \
+                    "the $label has no $key"
+            }
+            set value [lindex [dict get $dictionary $key] $sample]
+            if {![IsFinite $value]} {
+                return -code error -errorcode {LULL NOISE VALUE} \
+                    "$key $sample of the $label is not a number: \"$value\""
+            }
+            lappend values $value
+        }
+    }
+    lassign $values held amplifier held_pedestal amplifier_pedestal
+    set swing [expr {$amplifier - $amplifier_pedestal}]
+    if {$swing == 0} {
+        return -code error -errorcode {LULL NOISE VALUE} \
+            "amp_out does not move at sample $sample"
+    }
+    set path [expr {($held - $held_pedestal) / $swing}]
+    if {$path <= 0} {
+        return -code error -errorcode {LULL NOISE VALUE} \
+            "path gain must be positive, got $path"
+    }
+    return $path
+}
+
+# Refers the sample gain (V per electron at OUTP - OUTN) and the buffer
+# pair's integrated output noise (V rms at OUTP - OUTN) to amp_out, where
+# the spectrum is taken. Returns a dict of gain (V per electron) and buffer
+# (V^2), as enc and matrix take them.
+proc ::lull::noise::refer {gain total path} {
+    foreach {name value} [list gain $gain path $path] {
+        if {![IsFinite $value] || $value <= 0} {
+            return -code error -errorcode {LULL NOISE VALUE} \
+                "$name must be positive, got \"$value\""
+        }
+    }
+    if {![IsFinite $total] || $total < 0} {
+        return -code error -errorcode {LULL NOISE VALUE} \
+            "buffer noise must be an rms of zero or more, got \"$total\""
+    }
+    set variance [expr {$total ** 2}]
+    dict create gain [expr {$gain / $path}] buffer [expr {$variance / $path ** 2}]
 }
 
 # One phase from a spectrum file. Options are those of matrix plus

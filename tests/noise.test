@@ -429,6 +429,100 @@ test noise-5.9 "a garbled spectrum file fails the estimate" -body {
 } -returnCodes error -match glob -result "*empty or truncated*"
 
 # ---------------------------------------------------------------------------
+# Readout path
+# ---------------------------------------------------------------------------
+
+set pedestalRun {samples {0.010 0.020 0.035 0.030} amplifier {0.70 0.80 0.70 0.70}}
+set hitRun      {samples {0.010 0.020 0.500 0.400} amplifier {0.70 0.80 1.20 1.10}}
+
+test path-1.1 "path gain is the held step over the amp_out step" -body {
+    list [near [::lull::noise::path_gain $hitRun $pedestalRun 2] 0.93 1e-12] \
+        [near [::lull::noise::path_gain $hitRun $pedestalRun 3] 0.925 1e-12]
+} -result {1 1}
+
+test path-1.2 "a held step against the amp_out step fails" -body {
+    ::lull::noise::path_gain \
+        {samples {0.010 0.020 -0.430 0.400} amplifier {0.70 0.80 1.20 1.10}} \
+        $pedestalRun 2
+} -returnCodes error -match glob -result "path gain must be positive, got -0.9*"
+
+test path-1.3 "amp_out that does not move fails" -body {
+    ::lull::noise::path_gain $pedestalRun $pedestalRun 2
+} -returnCodes error -result "amp_out does not move at sample 2"
+
+test path-1.4 "a missing or garbled sample fails" -body {
+    list [catch {::lull::noise::path_gain {samples {0 0 0.5 0.4}} $pedestalRun} missing] \
+        $missing \
+        [catch {::lull::noise::path_gain $hitRun $pedestalRun 4} short] $short \
+        [catch {::lull::noise::path_gain \
+            {samples {0 0 nan 0.4} amplifier {0.7 0.8 1.2 1.1}} $pedestalRun} text] \
+        $text
+} -result {1 {the run has no amplifier} 1 {samples 4 of the run is not a number: ""} 1 {samples 2 of the run is not a number: "nan"}}
+
+# Buffer noise alone: sigma V rms at the output and G V per electron there
+# give sigma |w| / G electrons, whatever the path. Weights {1 2 2 0} have
+# norm 3, so 0.2 mV and 10 uV per electron give 60 e.
+test path-2.1 "buffer alone gives sigma |w| / G at every path" -body {
+    lmap path {0.5 1.0 2.0} {
+        set referred [::lull::noise::refer 1e-5 2e-4 $path]
+        set rows [::lull::noise::matrix {0 0 0 0} -buffer [dict get $referred buffer]]
+        near [::lull::noise::electrons \
+            [::lull::noise::variance {1.0 2.0 2.0 0.0} $rows] \
+            [dict get $referred gain]] 60.0 1e-12
+    }
+} -result {1 1 1}
+
+test path-2.2 "buffer alone through the estimate is independent of the path" -body {
+    set path [writePole zero.txt 0.0]
+    set gain [::lull::noise::gain_per_electron $peak $charge]
+    set sigma 4.5e-5
+    set result {}
+    foreach order {{0.5 1.0 2.0} {2.0 1.0 0.5}} {
+        foreach eta $phases {
+            foreach gainPath $order {
+                set referred [::lull::noise::refer $gain $sigma $gainPath]
+                lappend result [near [chainEnc $path $eta \
+                    -gain [dict get $referred gain] \
+                    -buffer [dict get $referred buffer]] \
+                    [closedEnc $eta buffer [expr {$sigma ** 2}]] 1e-6]
+            }
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test path-2.3 "the gain referred to amp_out is the output gain over the path" -body {
+    lmap path {0.5 0.8 1.0} {
+        near [dict get [::lull::noise::refer 1.2e-5 1e-4 $path] gain] \
+            [expr {1.2e-5 / $path}] 1e-12
+    }
+} -result {1 1 1}
+
+test path-2.4 "the buffer variance at amp_out is (rms over the path) squared" -body {
+    list [near [dict get [::lull::noise::refer 1e-5 3e-4 0.5] buffer] 3.6e-7 1e-12] \
+        [near [dict get [::lull::noise::refer 1e-5 3e-4 1.0] buffer] 9e-8 1e-12] \
+        [dict get [::lull::noise::refer 1e-5 0.0 0.5] buffer]
+} -result {1 1 0.0}
+
+test path-2.5 "a path that is not a positive number fails" -body {
+    lmap path {0 -0.5 gain {}} {
+        list [catch {::lull::noise::refer 1e-5 1e-4 $path} text] $text
+    }
+} -result {{1 {path must be positive, got "0"}} {1 {path must be positive, got "-0.5"}} {1 {path must be positive, got "gain"}} {1 {path must be positive, got ""}}}
+
+test path-2.6 "a missing or garbled buffer total fails" -body {
+    lmap total {{} volts -1e-4 nan} {
+        list [catch {::lull::noise::refer 1e-5 $total 0.9} text] $text
+    }
+} -result {{1 {buffer noise must be an rms of zero or more, got ""}} {1 {buffer noise must be an rms of zero or more, got "volts"}} {1 {buffer noise must be an rms of zero or more, got "-1e-4"}} {1 {buffer noise must be an rms of zero or more, got "nan"}}}
+
+test path-2.7 "a gain that is not a positive number fails" -body {
+    lmap gain {0 -1e-5 {}} {
+        list [catch {::lull::noise::refer $gain 1e-4 0.9} text] $text
+    }
+} -result {{1 {gain must be positive, got "0"}} {1 {gain must be positive, got "-1e-5"}} {1 {gain must be positive, got ""}}}
+
+# ---------------------------------------------------------------------------
 # Covariance file and correlated draws
 # ---------------------------------------------------------------------------
 
