@@ -14,12 +14,14 @@ set pitch     31.0
 set columns   7
 set width     [expr {$columns * $pitch}]
 
-# Track heights of the horizontal Metal4 nets, from the NMOS row up. The
-# buses lie between VREF and a ground track of their own length, so each
-# has one AC ground and the other bus as neighbours.
+# Track heights of the horizontal Metal4 nets, from the NMOS row up. Each
+# bus runs between two AC grounds of its own length. The grounded shield
+# between the buses keeps the reference cell off the sample just read,
+# which the 11.9 fF between bare neighbouring buses turned into a pedestal
+# slope over the four slots.
 set spacing    1.0
 set track      {}
-foreach net {amp vref bus refbus vss hold} {
+foreach net {amp vref bus shield refbus vss hold} {
     dict set track $net [expr {9.0 + [dict size $track] * $spacing}]
 }
 set band       [dict get $track hold]
@@ -216,13 +218,14 @@ for {set index 0} {$index < $columns} {incr index} {
         label_on metal3 $net [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
     }
 
-    # drop from the spare gates' track to the ground rail
+    # drop from the spare gates' track and the bus shield to the ground rail
     foreach pair $pairs {
         if {[lindex $pair 0] eq "spare"} {
             set x [expr {$centre - $mirror * 9.0}]
             set y [dict get $track vss]
             rect metal3 [expr {$x - 0.15}] [expr {$rail_vss - 0.4}] [expr {$x + 0.15}] [expr {$y + 0.4}]
             square via3 $x $y 0.15
+            square via3 $x [dict get $track shield] 0.15
             stack $x $rail_vss 1 3
             junction vss $x
         }
@@ -279,6 +282,7 @@ set ends [dict create \
     refbus [list 0.3 $reach] \
     vref   [list 0.3 $reach] \
     vss    [list 0.3 $reach] \
+    shield [list 0.3 $reach] \
     amp    [list [expr {$centre - $spread}] [expr {$centre + $spread}]]]
 dict for {net span} $ends {
     lassign $span x1 x2
