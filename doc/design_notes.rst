@@ -428,10 +428,12 @@ reset test 10604 with no unknown output (``make logic`` and ``signoff sim
 signoff/channel.toml logic``), with the real-number model of
 model/channel.sv and its typical parameters built in. The planted fault, an
 injection one CLK16 period late, fails 36 checks (``signoff run
-signoff/channel.toml --only faults``). Of 24 changes made by hand to the
-RTL, the two benches failed on 22. The two others, fast_start gated with
-not BUSY and a synchronous reset of the rising-edge flops of the two-edge
-outputs, leave every output as it was in these runs.
+signoff/channel.toml --only faults``). Single changes were also made to
+scratch copies of the RTL and run through both benches. They were not
+recorded one by one, so no count of them is given here. Two of them leave
+every output as it was in these runs, so the benches cannot see them:
+fast_start gated with not BUSY, and a synchronous reset of the rising-edge
+flops of the two-edge outputs.
 
 No fault was found in the RTL. The AUTO walk steps on every test
 acquisition, with AUTO high or low, so it starts from k = 0 only after a
@@ -686,17 +688,17 @@ bench runs already, which agrees with the schematic's operating point to
 5.6 The drawn bank
 ------------------
 
-The bank measures 217 x 56.5 um (12 268 um2). Seven MIM capacitors of
+The bank measures 217 x 57.5 um (12 486 um2). Seven MIM capacitors of
 25.8 um square stand in one row at a pitch of 31 um: a dummy, cells 0 and 1,
 the reference, cells 2 and 3 and a dummy, with both plates of each dummy on
 vss and a grounded TopMetal1 strip between every two. Under each capacitor
 its column holds the NMOS of every switch in one row and the PMOS in a row
 above, with the diffusions of each pair strapped together in Metal2. The
 tracking switch stands between its multiplexer switch and its half-size
-dummies, and neighbouring columns are mirrors of each other. Six Metal4
+dummies, and neighbouring columns are mirrors of each other. Seven Metal4
 tracks run between the two rows: the amplifier output, fed at mid-row from
-the lower edge, VREF, the bus, the reference bus, ground and the local hold
-track. The bus reset switches sit at the left end, where both buses and
+the lower edge, VREF, the bus, a grounded shield (note 10.1), the reference
+bus, ground and the local hold track. The bus reset switches sit at the left end, where both buses and
 VREF leave the bank, and the reference bus has the junctions of three spare
 gates in the columns of cells 0 to 2, so both buses have five switch
 junctions. Every clock line comes in from the lower edge in Metal3 and
@@ -704,38 +706,41 @@ crosses the tracks at right angles. Layout, DRC (the kit's KLayout deck),
 LVS (netgen against the schematic) and extraction (capacitance only) all
 run from `make layout`, `make drc`, `make lvs` and `make pex`.
 
-The extraction of this layout gave 229 fF of wiring capacitance in all. The
+The extraction of this layout with the bus shield (``make pex``) gives
+245 fF of wiring capacitance in all, against 229 fF without the shield. The
 table below lists the total wiring capacitance of the signal nets.
 
-=========  ==========
-Net        Wiring, fF
-=========  ==========
-amp        25.7
-vref       32.6
-bus        39.7
-refbus     39.4
-h0 to h2   16.9 to 17.0
-h3         16.3
-hr         17.0
-=========  ==========
+=========  ==========  ==============
+Net        Wiring, fF  Without shield
+=========  ==========  ==============
+amp        26.1        25.6
+vref       33.0        32.6
+bus        40.3        39.7
+refbus     40.0        39.4
+h0 to h2   17.3        16.9 to 17.0
+h3         16.6        16.3
+hr         17.3        17.0
+=========  ==========  ==============
 
-The bank's own row (bench bank_pedestal, the four pedestals against the
-reference with both inputs at 0.8 V behind 200 Ohm and 1 ns edges) gives a
+The figures of the rest of this note were taken on the first drawn bank,
+before the shield of note 10.1, and are not run again. The bank's own row
+(bench bank_pedestal, the four pedestals against the
+reference with both inputs at 0.8 V behind 200 Ohm and 1 ns edges) gave a
 spread of 88 uV at typical, 107 uV at slow_cold and 59 uV at fast_hot, on
 the extracted bank, from `signoff run signoff/sh_bank.toml`. On the whole
 channel the pedestal bench at typical without mismatch (`signoff sim
-signoff/channel.toml pedestal --corner typical --samples 0`) gives
+signoff/channel.toml pedestal --corner typical --samples 0`) gave
 pedestals of -13.03, -13.32, -13.60 and -13.86 mV and a spread of 0.36 mV on
 the extracted bank, against -13.76, -14.10, -14.42 and -14.70 mV and
 0.41 mV on the schematic with the former estimated loads of 40 fF on the
 amplifier output and 15 fF on each bus. With its 20 mismatch samples the
-same bench gives spreads from 0.11 to 0.64 mV on the extracted bank, against
+same bench gave spreads from 0.11 to 0.64 mV on the extracted bank, against
 the specification's 2 mV.
 
-The acquire bench at typical on the extracted bank reconstructs 3.86 fC from
+The acquire bench at typical on the extracted bank reconstructed 3.86 fC from
 a 4 fC hit, where the last whole run on the schematic gave 4.00 fC. Each bus
-now carries 39.7 fF of wiring against the 15 fF estimated before, so a held
-sample loses more to the bus it is shared with.
+carried 39.7 fF of wiring against the 15 fF estimated before, so a held
+sample lost more to the bus it is shared with.
 
 6 Corners and crossings
 =======================

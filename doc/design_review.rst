@@ -5,9 +5,10 @@ lull-sample design review
 1 Scope
 =======
 
-The plan of the channel was reviewed in three independent passes, over
-ordinary operation, limits and mode changes, and the budgets, before the
-design work that it fixed was carried out. It was later read a second time
+The plan of the channel was reviewed in three passes before the design work
+that it fixed was carried out. Each pass had only the specification and the
+plan and looked for one kind of fault over the whole channel: ordinary
+operation, limits and mode changes, and the budgets. It was later read a second time
 against the specification. The findings of sections 2 and 3 came from hand
 calculations, not from simulation, and each was fixed in the plan. Each is
 covered by a bench, a test or a recorded run, named in the tables below.
@@ -362,9 +363,9 @@ finding with its fix and the row or test that covers it.
 ============================
 
 The amendments of the plan for steady operation, leakage, the drawn signal
-path and the macro's views were reviewed in one pass, by reading and hand
-arithmetic against the specification, the plan and the findings of
-section 6. The findings are those of the design review of the plan,
+path and the macro's views were reviewed in one pass from the
+specification, the plan and the findings of section 6 alone, with
+closed-form estimates in place of simulation. The findings are those of the design review of the plan,
 section 5, numbered A1 to A6 here. They were checked against the circuits,
 and the plan was fixed. The table below gives each finding with its fix and
 the row or run that covers it.
