@@ -12,9 +12,9 @@ operation, limits and mode changes, and the budgets. It was later read a second 
 against the specification. The findings of sections 2 and 3 came from hand
 calculations, not from simulation, and each was fixed in the plan. Each is
 covered by a bench, a test or a recorded run, named in the tables below.
-Sections 5 to 7 record the later reviews of the first cut, of the finished
-first version and of the amended plan. No limit of the specification was
-eased.
+Sections 5 to 9 record the later reviews of the first cut, of the finished
+first version, of the amended plan, of the steady-operation version and of
+its amendments. No limit of the specification was eased.
 
 2 Serious findings
 ==================
@@ -432,3 +432,164 @@ the row or run that covers it.
        not made yet.
      - tests 11.1 to 11.8 in tests/reconstruct.test for the flag, none yet
        for the rest
+
+8 Review of the steady-operation version
+========================================
+
+The version that judges every row in steady operation was read as a design
+review, with a clean-clone CI run of revision fef29f1, small benches on
+scratch copies at one corner each, and single mutations of the tests. The
+findings are those of the design review of the plan, section 6, numbered S1
+to S7 here. The table below gives each finding with its fix and the row or
+test that covers it, or the pending row where the fix is not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - 0.5 fC in the acquisition after 10 fC read -3.83, -10.25 and
+       -0.04 % at typical, slow_cold and fast_hot, and a 10 fC hit 2 to
+       3 us before S0 that was never acquired moved a 0.5 fC hit -7.1 % at
+       typical and -10.7 % at slow_cold. Rpz Cd is 1.25 times the CSA's
+       decay, and the loaded shaper poles are unequal.
+     - serious
+     - Rpz Cd equal to the decay with a reconstruction that takes both
+       loaded time constants, and a pile-up flag from the residual of the
+       four samples (corrected by S8). Not made yet.
+     - project row pileup, pending; a row pileup_unacquired comes with the
+       fix
+   * - S2
+     - A canceller that carries the whole leakage adds 0.71 to 1.46 times
+       2qI at 5 nA and 2.1 to 5.9 times at 1 nA, which takes the noise row
+       from 231 e to 242 to 254 e.
+     - serious
+     - A canceller whose zero-current point is the noise row's 1 nA, or a
+       servo on the far end of the feedback line, each with a slow loop and
+       a fast mode after reset (corrected by S9 and S11). Not made yet.
+     - project row leakage_amplitude, pending
+   * - S3
+     - Every pedestal moves 99, 123 and 74 mV per nA of leakage, and the
+       pedestal spread at 5 nA is 7.6 mV at slow_cold. The leakage row takes
+       gain and pedestals at 5 nA and sees neither. At slow_cold the 5 nA
+       failure is clipping (amplifier output 1.63 V).
+     - serious
+     - The CSA output held at its level against the leakage, judged by the
+       pedestals' move from 1 to 5 nA and their spread at 5 nA. Not made
+       yet.
+     - project row leakage_amplitude, pending; rows leakage_pedestal_e and
+       leakage_pedestal_spread come with the fix
+   * - S4
+     - The shield divider returns its current into VREF, which rises 3.5 mV
+       on a 190 mV CSA step at typical and 5.2 mV on 199 mV at fast_hot.
+       The step deviates 2.39 and 3.46 % from one exponential and the loop
+       keeps 57.3 and 56.4 degrees with a 100 fF sensor.
+     - serious
+     - A closed-loop return of its own for the divider, biased from the
+       VREF replica (corrected by S10). Not made yet.
+     - project rows csa_exponential and csa_stability_small_sensor,
+       pending
+   * - S5
+     - The drawn bank held 11.9 fF between the signal bus and the reference
+       bus, so the reference cell kept about 1 % of each earlier read. The
+       pedestals sloped over the four slots, 1.93 mV at slow_cold without
+       mismatch and 1.91 mV over the 20 mismatch samples at typical, and
+       the reference cell stood 19.6 mV above VREF after a 10 fC
+       acquisition at slow_cold.
+     - serious
+     - A grounded Metal4 shield between the two buses takes the coupling to
+       0.10 fF (design notes, note 10.1). @@S5
+     - row pedestal_spread, project row pedestal_spread_corners, and the
+       bank's own row bank_pedestal_spread
+   * - S6
+     - No bench called the reconstruction's overflow limit or its series
+       flag, the limit was calibrated at phase 1 only, and a change of
+       ``>`` to ``>=`` in the limit passed every test.
+     - minor
+     - @@S6
+     - @@S6cover
+   * - S7
+     - The noise bench's path-gain step had no test (three mutations
+       passed all 272 tests). The CPU figures, several design-note figures
+       and one row's reason did not match the runs, two documents said
+       what was done by whom, and an idle acquisition 13 us after a 10 fC
+       hit read 0.41 to 0.57 mV below the preset pedestals.
+     - minor
+     - The path gain and its referral to the amplifier output are library
+       procedures with closed-form tests. Every figure in the documents
+       names the run that made it. The late idle offset is the shaper's
+       undershoot after the CSA's decay (design notes, note 10.2), which
+       the pole-zero repair of S1 removes.
+     - tests path-1.1 to path-2.7 in tests/noise.test, each mutation
+       failing three; the CPU time printed by .ci/run
+
+9 Review of the amendments for steady operation
+===============================================
+
+The plan's answers to section 8 were reviewed in one pass from the
+specification, the plan and section 8 alone, with a closed-form model of the
+two-pole pulse that reproduced the measured +2.4 and +6.3 %. The findings
+are those of the design review of the plan, section 7, numbered S8 to S12
+here. None of their fixes is made yet, and the rows that they bear on
+stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S8
+     - A passive shaper cannot have equal poles. Cd 5 pF and Ci 0.62 pF
+       load to 0.76 and 0.37 us, and with the equal-pole kernel 0.5 fC
+       after 10 fC reads +3.6 % at slow_cold, and 4 fC gives 16.6 ns rms at
+       fast_hot.
+     - serious
+     - Rpz about 214 kOhm with 5 pF, and a reconstruction with both loaded
+       time constants measured at the same corner, landed together. On the
+       transistor pulses this gave +0.79 and +1.14 % at typical and
+       slow_cold.
+     - project row pileup, pending, and pileup_unacquired with the fix
+   * - S9
+     - A leakage loop takes the signal's mean current for leakage. 4 fC
+       hits at 5 kHz lower the baseline 1.0 and 1.4 mV at typical and
+       slow_cold, and 0.5 fC then reads 3.1 and 4.7 % low.
+     - serious
+     - The loop blanked for about 8 us after any CSA excursion, or the hit
+       rate stated and a train judged on the model.
+     - project row leakage_amplitude, pending
+   * - S10
+     - A plain follower as the divider's return has about 0.84 kOhm of
+       output resistance at 40 uA, against a step error of 6.1 % behind
+       1 kOhm, and must sink 43 uA at 10 fC and slow_cold.
+     - serious
+     - A closed-loop return of about 80 uA, rd0 set against its impedance
+       at the CSA loop's 57 MHz crossing, and current found elsewhere so
+       that power keeps 5 % of margin.
+     - project rows csa_exponential and csa_stability_small_sensor,
+       pending
+   * - S11
+     - A fast mode that runs while Cf and the line are shorted settles
+       about 60 mV off and leaves 12 and 27 mV at the amplifier output
+       9 us after release, which fails the start-up row.
+     - serious
+     - The loop held during the short, then a proportional-integral fast
+       mode whose zero tracks Rf Cf.
+     - row startup, and project row leakage_amplitude, pending
+   * - S12
+     - The pile-up flag was untested on noisy samples, a canceller with its
+       zero at 1 nA holds nothing below 1 nA, and the proposed shaper would
+       peak at about 392 ns at fast_hot.
+     - minor
+     - The flag's threshold from the noise covariance with seeded-noise
+       tests, the datasheet's leakage range row by row, and the peaking
+       time kept at 400 ns or more.
+     - project row peaking_time; the rest pending with S1 and S3
