@@ -1191,3 +1191,59 @@ the evaluation of the devices (ngspice's matrix load), of which the 13
 level shifters and their 13 kit buffers hold 208 of the 364 MOS devices.
 No cut found keeps every row at every corner, so the budget stands open in
 signoff/pending.
+
+10 Repairs from the review of steady operation
+==============================================
+
+10.1 Coupling between the two buses
+-----------------------------------
+
+The drawn bank ran the signal bus and the reference bus as neighbouring
+Metal4 tracks, 0.7 um apart over the bank's width, and the extraction held
+11.9 fF between them. The reference switch opens while the signal bus still
+holds the sample just read, so the reference cell kept about 1 % of each
+earlier read. The front end's rest level above VREF then became a slope of
+about 1.1 mV a slot at typical, and a 10 fC acquisition left the reference
+cell 19.6 mV above VREF at slow_cold, against 7.9 mV after the idle
+acquisition that followed it (a scratch bench on the extracted bank, the
+level 20 ns before the end of each acquisition). A grounded Metal4 shield
+now runs between the two buses over their whole length, tied to ground at
+the drops of the spare gates. The extraction (``make pex``) gives 0.10 fF
+between the buses, and each bus keeps 40.3 and 40.0 fF of wiring. The
+reference cell stands 2.8 mV above VREF after the 10 fC acquisition and
+2.7 mV after the idle one, so the hit's share is gone and what is left is
+the switch's own injection.
+
+The table below gives the pedestal rows before and after the shield. The
+figures before are from the CI run of revision db651c6. The figures after
+are from single runs of ``signoff sim signoff/channel.toml pedestal`` on
+revision 6af7f03, nominal at the extremes and with the row's 20 mismatch
+samples at typical, with the level shifters of that revision.
+
+=================================  ==========  ========  ==========
+Figure                             Limit, mV   Before    After
+=================================  ==========  ========  ==========
+pedestal_spread, worst of 20       2           1.91      0.52
+typical, nominal circuit           –           1.39      0.39
+pedestal_spread_corners, slow_cold 2           1.93      0.49
+pedestal_spread_corners, fast_hot  2           0.58      0.30
+=================================  ==========  ========  ==========
+
+The slope that is left, about 0.38 mV a slot at slow_cold, is that of note
+5.3, the reference cell read four times, with the schematic's 0.27 mV.
+
+10.2 Idle acquisitions after a large hit
+----------------------------------------
+
+An idle acquisition 13 us after a 10 fC hit read 0.41 to 0.57 mV below the
+preset pedestals. A scratch bench ran 10 fC at phase 1 and three idle
+acquisitions after it in one run at slow_cold, on revision 6af7f03, and
+probed the CSA output, the shaper output and VREF at S0 and S3 of each,
+against an idle run from the start state. In the third idle acquisition,
+S0 13.5 us after the hit, the samples read 0.64 to 0.46 mV low and the
+amplifier output 0.67 to 0.46 mV low, while the CSA output was within
+0.08 mV of its idle level and VREF within 0.015 mV. The shaper output
+stood 0.155 and 0.105 mV low at S0 and S3, which the amplifier's gain of 4
+turns into the offset. The cause is the pole-zero network's undershoot, since
+Rpz Cd is 1.25 times the CSA's decay, and not the reference cell. The
+offset will go with the pole-zero repair.
