@@ -55,6 +55,45 @@ proc lull::gain::linear_range {charges errors levels limit} {
     dict create charge [lindex $charges end] level [lindex $levels end] bounded 1
 }
 
+# Linear range of the channel from that of each phase, a list of dicts as
+# linear_range returns them. Returns a dict: charge, the smallest range;
+# level, the largest level; bounded, 1 when every phase is bounded. The
+# level is the limit of the overflow flag, and no hit of a ladder in range
+# lies above it. When the error rises steeply once a sample clips, a
+# straight line across the ladder's step ends each phase's range early and
+# below its true level, so the largest is also the nearest to it.
+proc lull::gain::common_range {ranges} {
+    if {[catch {llength $ranges} count] || $count == 0} {
+        error "a common range needs the range of one or more phases"
+    }
+    set charges {}
+    set levels {}
+    set bounds {}
+    foreach range $ranges {
+        if {[catch {dict size $range}]
+                || ![dict exists $range charge] || ![dict exists $range level]
+                || ![dict exists $range bounded]} {
+            error "a phase's range needs charge, level and bounded: \"$range\""
+        }
+        lassign [lmap key {charge level bounded} {dict get $range $key}] charge level bounded
+        foreach value [list $charge $level] {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "range input is not a finite number: \"$value\""
+            }
+        }
+        if {$bounded ni {0 1}} {
+            error "bounded must be 0 or 1, got \"$bounded\""
+        }
+        lappend charges $charge
+        lappend levels $level
+        lappend bounds $bounded
+    }
+
+    dict create charge [tcl::mathfunc::min {*}$charges] \
+        level [tcl::mathfunc::max {*}$levels] \
+        bounded [expr {0 ni $bounds}]
+}
+
 proc lull::gain::Between {low high share} {
     expr {$low + $share * ($high - $low)}
 }

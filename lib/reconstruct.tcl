@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval ::lull::reconstruct {
-    namespace export pulse deconvolve series worst
+    namespace export pulse deconvolve series expected_flags wrong_flags worst
 
     # eta may leave [0, 1] by this much before the hit is rejected, to allow
     # for noise and chain latency on a hit right at S1 or S2
@@ -170,6 +170,75 @@ proc ::lull::reconstruct::series {acquisitions tau period limit args} {
         incr index
     }
     return $results
+}
+
+# ---------------------------------------------------------------------------
+# Flags against the hit charge
+# ---------------------------------------------------------------------------
+
+# Flags that the acquisitions of one run must carry, in the order taken,
+# from the charge of each hit and the linear range of its phase: overflow
+# beyond the range, after_overflow right after an overflow, and empty
+# otherwise.
+proc ::lull::reconstruct::expected_flags {charges ranges} {
+    if {[catch {llength $charges} count] || [catch {llength $ranges} other]
+            || $count != $other} {
+        return -code error -errorcode {LULL RECONSTRUCT COUNT} \
+            "each charge needs its range: \"$charges\" and \"$ranges\""
+    }
+    set flags {}
+    set previous ""
+    set index 0
+    foreach charge $charges range $ranges {
+        CheckNumber "charge $index" $charge
+        CheckNumber "range $index" $range
+        if {$charge < 0 || $range < 0} {
+            return -code error -errorcode {LULL RECONSTRUCT VALUE} \
+                "acquisition $index has a negative charge or range"
+        }
+        if {$charge > $range} {
+            set flag overflow
+        } elseif {$previous eq "overflow"} {
+            set flag after_overflow
+        } else {
+            set flag ""
+        }
+        lappend flags $flag
+        set previous $flag
+        incr index
+    }
+    return $flags
+}
+
+# Wrong flags of acquisitions against those expected, as a dict of missing
+# and extra. An expected after_overflow is also met by overflow, because
+# the acquisition after a clipped one can be clipped itself.
+proc ::lull::reconstruct::wrong_flags {expected found} {
+    if {[catch {llength $expected} count] || [catch {llength $found} other]
+            || $count != $other} {
+        return -code error -errorcode {LULL RECONSTRUCT COUNT} \
+            "flags expected and found differ in number: \"$expected\" and \"$found\""
+    }
+    set missing 0
+    set extra 0
+    set index 0
+    foreach want $expected have $found {
+        foreach flag [list $want $have] {
+            if {$flag ni {"" overflow after_overflow}} {
+                return -code error -errorcode {LULL RECONSTRUCT FLAG} \
+                    "acquisition $index has an unknown flag \"$flag\""
+            }
+        }
+        if {$want eq "" && $have ne ""} {
+            incr extra
+        } elseif {$want eq "overflow" && $have ne "overflow"} {
+            incr missing
+        } elseif {$want eq "after_overflow" && $have eq ""} {
+            incr missing
+        }
+        incr index
+    }
+    dict create missing $missing extra $extra
 }
 
 # ---------------------------------------------------------------------------

@@ -74,4 +74,51 @@ test range-2.5 "a zero limit fails" -body {
     lull::gain::linear_range {12 16} {0.0 0.01} {0.7 0.9} 0
 } -returnCodes error -match glob -result "*must be positive*"
 
+# ---------------------------------------------------------------------------
+# Range of the channel over phases
+# ---------------------------------------------------------------------------
+
+test range-3.1 "the smallest charge and the largest level, in both orders" -body {
+    set first  {charge 14.6 level 0.893 bounded 0}
+    set second {charge 15.2 level 0.880 bounded 0}
+    list [lull::gain::common_range [list $first $second]] \
+        [lull::gain::common_range [list $second $first]]
+} -result {{charge 14.6 level 0.893 bounded 0} {charge 14.6 level 0.893 bounded 0}}
+
+test range-3.2 "charge and level may come from different phases" -body {
+    set first  {charge 14.6 level 0.880 bounded 0}
+    set second {charge 15.2 level 0.893 bounded 0}
+    list [lull::gain::common_range [list $first $second]] \
+        [lull::gain::common_range [list $second $first]]
+} -result {{charge 14.6 level 0.893 bounded 0} {charge 14.6 level 0.893 bounded 0}}
+
+test range-3.3 "a bounded phase and one that is not" -body {
+    set first  {charge 20 level 1.32 bounded 1}
+    set second {charge 16.5 level 1.05 bounded 0}
+    list [lull::gain::common_range [list $first $second]] \
+        [lull::gain::common_range [list $second $first]]
+} -result {{charge 16.5 level 1.32 bounded 0} {charge 16.5 level 1.32 bounded 0}}
+
+test range-3.4 "every phase bounded gives a bounded range" -body {
+    lull::gain::common_range {{charge 20 level 1.289 bounded 1} {charge 20 level 1.311 bounded 1}}
+} -result {charge 20 level 1.311 bounded 1}
+
+test range-3.5 "one phase is its own range" -body {
+    lull::gain::common_range {{charge 14.6 level 0.893 bounded 0}}
+} -result {charge 14.6 level 0.893 bounded 0}
+
+foreach {index ranges message} {
+    0 {}                                          "*one or more phases*"
+    1 {{charge 14.6 level 0.893}}                 "*needs charge, level and bounded*"
+    2 {{charge 14.6 level 0.893 bounded}}         "*needs charge, level and bounded*"
+    3 {{charge 14.6 level 0.8x bounded 0}}        "*not a finite number*"
+    4 {{charge Inf level 0.893 bounded 0}}        "*not a finite number*"
+    5 {{charge 14.6 level 0.893 bounded 2}}       "*must be 0 or 1*"
+    6 "\{charge 14.6"                             "*one or more phases*"
+} {
+    test range-4.$index "bad ranges fail: $ranges" -body {
+        lull::gain::common_range $ranges
+    } -returnCodes error -match glob -result $message
+}
+
 cleanupTests

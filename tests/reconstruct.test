@@ -214,6 +214,51 @@ foreach {index k slot} {0 0 2 1 6 3} {
     } -result [list S$slot {} 1 1]
 }
 
+# The flag is strict: a sample exactly at the limit is read, and one a
+# single ulp further from the pedestal is flagged, on either side.
+proc away {value count} {
+    binary scan [binary format Q $value] W bits
+    binary scan [binary format W [expr {$bits + $count}]] Q moved
+    return $moved
+}
+
+foreach {index k} {0 0 1 6} {
+    test reconstruct-13.$index "largest sample at phase $k exactly at the limit is read" -body {
+        lassign [largest [samples [phase $k]]] found value
+        set result [::lull::reconstruct::pulse [samples [phase $k]] \
+            $pedestals $tau $period -limit $value]
+        list [dict get $result flag] \
+            [expr {abs([dict get $result amplitude] / $peak - 1.0) < 1e-3}]
+    } -result {{} 1}
+}
+
+# subtracted samples of a quarter-peak hit at phase 3, peak in S3
+set quarter [lmap index {0 1 2 3} {
+    crrc 0.125 [expr {$period + [phase 3]}] $tau [expr {$index * $period}]
+}]
+set top [lindex $quarter 3]
+
+test reconstruct-13.2 "a sample exactly at the limit is read" -body {
+    dict get [::lull::reconstruct::deconvolve $quarter $tau $period \
+        -limit $top] flag
+} -result {}
+
+test reconstruct-13.3 "a sample one ulp beyond the limit is flagged" -body {
+    ::lull::reconstruct::deconvolve [lreplace $quarter 3 3 [away $top 1]] \
+        $tau $period -limit $top
+} -result {flag overflow}
+
+test reconstruct-13.4 "a sample exactly at minus the limit is read" -body {
+    set result [::lull::reconstruct::deconvolve [lreplace $quarter 0 0 -0.2] \
+        $tau $period -limit 0.2]
+    list [dict get $result flag] [dict exists $result amplitude]
+} -result {{} 1}
+
+test reconstruct-13.5 "a sample one ulp below minus the limit is flagged" -body {
+    ::lull::reconstruct::deconvolve [lreplace $quarter 0 0 [away -0.2 1]] \
+        $tau $period -limit 0.2
+} -result {flag overflow}
+
 test reconstruct-7.3 "a sample below minus the limit is flagged" -body {
     ::lull::reconstruct::deconvolve {0 -0.3 0.2 0.1} $tau $period -limit 0.25
 } -result {flag overflow}
@@ -307,6 +352,20 @@ test reconstruct-11.8 "an acquisition that is not a pair fails" -body {
 } -returnCodes error \
     -result "acquisition 1 is not a pair of samples and pedestals"
 
+# The acquisition after an overflow is judged by the same strict limit.
+# Zero pedestals keep the subtracted sample exactly as written.
+set zeros {0.0 0.0 0.0 0.0}
+foreach {index sample flag} [list \
+    0 {0.0 0.0 0.19 0.0}           after_overflow \
+    1 {-0.19 0.0 0.0 0.0}          after_overflow \
+    2 [list 0.0 0.0 [away 0.19 1] 0.0]  overflow \
+    3 [list [away -0.19 1] 0.0 0.0 0.0] overflow] {
+    test reconstruct-14.$index "after an overflow, samples $sample against 0.19" -body {
+        flags [::lull::reconstruct::series \
+            [list $clipped [list $sample $zeros]] $tau $period 0.19]
+    } -result [list overflow $flag]
+}
+
 set index 0
 foreach {limit message} {
     0.2x "limit is not a finite number: \"0.2x\""
@@ -318,6 +377,83 @@ foreach {limit message} {
         ::lull::reconstruct::series [list $clean] $tau $period $limit
     } -returnCodes error -result $message
     incr index
+}
+
+# ---------------------------------------------------------------------------
+# Flags against the hit charge
+# ---------------------------------------------------------------------------
+
+test reconstruct-15.1 "a hit beyond its range and the acquisition after it" -body {
+    ::lull::reconstruct::expected_flags {5 20 0.5 0.5} {14.6 14.6 14.6 14.6}
+} -result {{} overflow after_overflow {}}
+
+test reconstruct-15.2 "a hit exactly at its range end is in range" -body {
+    ::lull::reconstruct::expected_flags {14.6 0.5} {14.6 14.6}
+} -result {{} {}}
+
+test reconstruct-15.3 "two hits beyond in a row flag the one after the second" -body {
+    ::lull::reconstruct::expected_flags {20 20 0.5} {14.6 14.6 14.6}
+} -result {overflow overflow after_overflow}
+
+test reconstruct-15.4 "each acquisition is held to its own range" -body {
+    list [::lull::reconstruct::expected_flags {15 15} {20 14.6}] \
+        [::lull::reconstruct::expected_flags {15 15} {14.6 20}]
+} -result {{{} overflow} {overflow after_overflow}}
+
+test reconstruct-15.5 "no acquisitions give no flags" -body {
+    ::lull::reconstruct::expected_flags {} {}
+} -result {}
+
+foreach {index charges ranges message} {
+    0 {5 20}   {14.6}        "each charge needs its range*"
+    1 {5 2x}   {14.6 14.6}   "charge 1 is not a finite number*"
+    2 {5 20}   {14.6 NaN}    "range 1 is not a finite number*"
+    3 {5 -20}  {14.6 14.6}   "acquisition 1 has a negative charge or range"
+    4 "\{5 20"  {14.6 14.6}   "each charge needs its range*"
+} {
+    test reconstruct-16.$index "bad charges or ranges fail: $charges, $ranges" -body {
+        ::lull::reconstruct::expected_flags $charges $ranges
+    } -returnCodes error -match glob -result $message
+}
+
+test reconstruct-17.1 "flags as expected give no errors" -body {
+    ::lull::reconstruct::wrong_flags {{} overflow after_overflow {}} \
+        {{} overflow after_overflow {}}
+} -result {missing 0 extra 0}
+
+test reconstruct-17.2 "an overflow after an overflow meets after_overflow" -body {
+    ::lull::reconstruct::wrong_flags {overflow after_overflow} {overflow overflow}
+} -result {missing 0 extra 0}
+
+test reconstruct-17.3 "missing flags are counted" -body {
+    ::lull::reconstruct::wrong_flags {overflow after_overflow overflow} \
+        {{} {} after_overflow}
+} -result {missing 3 extra 0}
+
+test reconstruct-17.4 "extra flags are counted" -body {
+    ::lull::reconstruct::wrong_flags {{} {} {}} {overflow after_overflow {}}
+} -result {missing 0 extra 2}
+
+test reconstruct-17.5 "the counts are the same in reverse order" -body {
+    set expected {overflow after_overflow {} {} overflow}
+    set found    {{} {} overflow {} overflow}
+    list [::lull::reconstruct::wrong_flags $expected $found] \
+        [::lull::reconstruct::wrong_flags [lreverse $expected] [lreverse $found]]
+} -result {{missing 2 extra 1} {missing 2 extra 1}}
+
+test reconstruct-17.6 "expected and found are not interchangeable" -body {
+    ::lull::reconstruct::wrong_flags {{} overflow} {overflow {}}
+} -result {missing 1 extra 1}
+
+foreach {index expected found message} {
+    0 {overflow {}}   {overflow}      "flags expected and found differ in number*"
+    1 {overflow {}}   {overflow over} "acquisition 1 has an unknown flag \"over\""
+    2 {clipped}       {overflow}      "acquisition 0 has an unknown flag \"clipped\""
+    3 "\{overflow"    {overflow}      "flags expected and found differ in number*"
+} {
+    test reconstruct-18.$index "bad flags fail: $expected, $found" -body {
+        ::lull::reconstruct::wrong_flags $expected $found
+    } -returnCodes error -match glob -result $message
 }
 
 # ---------------------------------------------------------------------------
