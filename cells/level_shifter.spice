@@ -22,7 +22,7 @@ xmpb   nb     na     vdd    vdd   sg13_hv_pmos w=0.3u l=0.8u  ng=1
 * output inverters
 * Weak pull-ups put both thresholds low and slow the rising output, so the
 * output fed from the falling node turns late and the other one early.
-* This lines up out and out_b to within about 0.13 ns.
+* This lines up out and out_b to within 0.14 ns at the three corners.
 xmon   out    na     vss    vss   sg13_hv_nmos w=2u   l=0.45u ng=1
 xmop   out    na     vdd    vdd   sg13_hv_pmos w=0.6u l=0.4u  ng=1
 xmobn  out_b  nb     vss    vss   sg13_hv_nmos w=2u   l=0.45u ng=1
