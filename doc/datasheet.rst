@@ -118,8 +118,9 @@ falls at E8.
 
 The events of one acquisition are listed below against the CLK2 rising
 edges E0 to E8 after START, T = 500 ns and t16 = 62.5 ns. The sequencer's
-bench checks each of them within 1 ns at the logic's outputs, and the level
-shifters add 0.8 to 1.2 ns to the switches.
+bench checks each of them within 1 ns at the logic's outputs, and the kit
+buffers and level shifters add 1.0 to 1.7 ns to the switches (bench
+shifter, from the buffer's input to the later of the two outputs).
 
 .. list-table::
    :header-rows: 1

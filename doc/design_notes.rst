@@ -491,9 +491,10 @@ Some runs stopped with "timestep too small" on a latch node of a level
 shifter, at the instant that the logic's output bridge started an edge of
 0.5 ns. Edges of 1 ns from the bridge cured the first case but not a later
 one at slow_cold and 85 C. The latch nodes had only device capacitance. The
-level shifter now carries 2 fF of estimated wiring on each latch node and
-1 fF on each inner logic node, and that run completes with samples within
-0.1 mV of a run with a 2 ns maximum step.
+level shifter now carries 2 fF of estimated wiring on each latch node (and
+carried 1 fF on each inner logic node until those nodes went, note 10.3),
+and that run completes with samples within 0.1 mV of a run with a 2 ns
+maximum step.
 
 4.5 Time reversal in the Icarus shim
 ------------------------------------
@@ -1247,3 +1248,66 @@ stood 0.155 and 0.105 mV low at S0 and S3, which the amplifier's gain of 4
 turns into the offset. The cause is the pole-zero network's undershoot, since
 Rpz Cd is 1.25 times the CSA's decay, and not the reference cell. The
 offset will go with the pole-zero repair.
+
+10.3 Level shifter with the kit buffer as its input stage
+---------------------------------------------------------
+
+Each level shifter had two inverters on DVDD ahead of its latch, and the
+13 shifters with their 13 kit buffers held 208 of the channel's 364 MOS
+devices, whose evaluation takes about 80 % of a whole-channel run. The kit
+buffer that drives a shifter is now its input stage. It pulls one latch
+node down through the gate of an sg13_hv_nmos and the other through the
+source of a second one whose gate is tied to DVDD, so both sides switch on
+the same edge with no inverter. Each shifter holds 8 devices instead of 12,
+and the channel 312 instead of 364. At slow_cold the weaker pull-down sinks
+2.5 times the current of its pull-up at mid-rail and still flips with its
+gate 0.2 V lower, about 47 times the kit's one-sigma threshold mismatch for
+its area. A scratch run of 60 mismatch samples at slow_cold all flipped.
+
+The shifter bench now drives the shifter through sg13g2_buf_1 from a 1 ns
+edge, as the channel does, because the buffer carries the pull-down
+current, and takes the delay from the buffer's input to the later of the
+two outputs. The table below gives the bench's figures at each corner
+(``signoff sim signoff/channel.toml shifter``, revision 19b3dad).
+
+==========================  ======================  ======================
+Figure                      Former cell, new bench  New cell
+==========================  ======================  ======================
+delay, typical              1.00 ns                 1.21 ns
+delay, slow_cold            1.38 ns                 1.70 ns
+delay, fast_hot             0.83 ns                 1.03 ns
+skew, typical               0.13 ns                 0.09 ns
+skew, slow_cold             0.11 ns                 0.13 ns
+skew, fast_hot              0.16 ns                 0.13 ns
+==========================  ======================  ======================
+
+In the acquire bench the held samples moved by 0.13 mV at most and the
+power by less than 0.1 %, with no run repeated. The hit run at typical
+takes 2767 time points and 11368 iterations against 3059 and 13228, and
+paired runs of the bench's four ngspice decks under the same load took 22 to
+23 % less CPU time at each corner. About 62 % of the accepted points still
+fall in the 28 bursts at the sequencer's output edges, and 827 steps sit at
+the 5 ns step limit of note 4.4's stalls, which is kept.
+
+10.4 Overflow flags on the channel's samples
+--------------------------------------------
+
+No bench called the reconstruction's overflow limit, which was calibrated
+at phase 1 alone. The reconstruct bench now takes the linear range at
+phases 1 and 5 (10, 14 and 20 fC each) and passes every acquisition that it
+runs, 23 of them, through lull::reconstruct::series in the order taken. The
+20 fC run at phase 1 goes on into a 0.5 fC acquisition, so that the
+acquisition after a clipped hit is judged too. The channel's range is the
+smaller of the two phases' ranges, and the flag's limit is the larger of
+their levels, because the largest held sample lies nearer the pulse's peak
+at one phase than at the other (phase 5 at slow_cold and typical, phase 1
+at fast_hot), and the smaller level flagged good hits at that phase. The
+project row flag_errors counts missing and extra flags, each hit judged
+against the range of its own phase. On revision 9f43044 it read 0 at every
+corner, and at slow_cold both 20 fC hits were flagged overflow and the
+0.5 fC acquisition after the first was flagged after_overflow. The limit
+was 914 mV at slow_cold, where the clipped 20 fC samples stood at 1016 and
+1021 mV. At typical the limit equals the largest sample of the 20 fC hit at
+phase 5, which passes because the flag takes only samples beyond it. The
+tests now put a sample exactly on the limit and one ulp beyond, on both
+sides, so that ``>=`` in place of ``>`` fails six of them.
