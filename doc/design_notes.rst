@@ -1287,7 +1287,8 @@ takes 2767 time points and 11368 iterations against 3059 and 13228, and
 paired runs of the bench's four ngspice decks under the same load took 22 to
 23 % less CPU time at each corner. About 62 % of the accepted points still
 fall in the 28 bursts at the sequencer's output edges, and 827 steps sit at
-the 5 ns step limit of note 4.4's stalls, which is kept.
+the 5 ns step limit. The limit is kept, because with the 10 ns default 2 of
+20 mismatch samples of the pedestal bench stalled at a shifter's edge.
 
 10.4 Overflow flags on the channel's samples
 --------------------------------------------
