@@ -29,8 +29,8 @@ set runs [lmap phase $phases {
 # 1/t - 1/tau of the shaper's CR-RC pulse, because the cells open a little
 # after the CLK2 edge at which amp_out is probed and a sample on the edge
 # reads high (0.980 at phase 7 against 0.930 at phase 0). S3 is not used,
-# because its read takes up about 0.9% of S2 through the reference bus
-# (design notes, section 8.1).
+# because its read took up about 0.9% of S2 through the reference bus
+# before the bank's buses were shielded (design notes, notes 8.1 and 10.1).
 set flattest [lindex [lsort -real -index 1 [lmap phase $phases {
     set after [expr {[lull::channel::sample_time 2] - [lull::channel::hit_time $phase]}]
     list $phase [expr {abs(1.0 / $after - 1.0 / $tau)}]

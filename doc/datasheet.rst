@@ -225,8 +225,8 @@ The table below gives every row of the sign-off table with its limit and
 its figure at the three corners, typical (tt, 3.3 V, 27 C), slow_cold (ss,
 3.0 V, -20 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case
 passives). Every figure comes from one run of ``signoff run
-signoff/channel.toml`` by .ci/run on a clean clone of revision db651c6,
-which took 1459 s and 155.2 CPU-minutes on 8 cores. Every whole-channel
+signoff/channel.toml`` by .ci/run on a clean clone of revision ce2101b,
+which took 2104 s and 234.2 CPU-minutes on 8 cores. Every whole-channel
 bench starts from a state of steady operation, with the hold cells and the
 inner plates of their capacitors at the idle level. The sample-and-hold bank
 is simulated as drawn and extracted (capacitance only) in every
@@ -247,58 +247,58 @@ figure marked open stands in signoff/pending.
      - Bench
    * - function_typical
      - 3.6 to 4.4 fC
-     - 3.99
+     - 4.06
      - –
      - –
      - extracted bank
      - acquire
    * - function
      - 3.0 to 5.0 fC
-     - 3.99
-     - 3.94
-     - 3.91
+     - 4.06
+     - 4.00
+     - 3.98
      - extracted bank
      - acquire
    * - amplitude_error
      - 3 %
-     - 0.27
-     - 0.24
-     - 0.61
+     - 0.25
+     - 0.28
+     - 0.37
      - extracted bank
      - reconstruct
    * - arrival_time
      - 20 ns rms
-     - 3.99
-     - 3.61
-     - 7.27
+     - 4.22
+     - 2.91
+     - 4.20
      - extracted bank
      - reconstruct
    * - noise
      - 250 e
      - –
-     - 231.2
+     - 230.2
      - –
      - extracted bank, estimate
      - noise
    * - pedestal_spread
      - 2 mV
-     - 1.91 (worst of 20)
+     - 0.46 (worst of 20)
      - –
      - –
      - extracted bank
      - pedestal
    * - ripple
      - 200 e
-     - 53.5
-     - 38.9
-     - 80.7
+     - 57.3
+     - 42.7
+     - 93.1
      - extracted bank
      - ripple
    * - test_steps
      - 15 ns
-     - 1.90
-     - 1.84
-     - 3.39
+     - 0.97
+     - 1.06
+     - 1.53
      - extracted bank
      - testmode
    * - test_monotonic
@@ -338,16 +338,16 @@ figure marked open stands in signoff/pending.
      - vref_loop
    * - startup
      - 20 us
-     - 6.25
-     - 8.66
-     - 2.93
+     - 6.26
+     - 8.68
+     - 8.24
      - extracted bank
      - powerup
    * - model_agreement
      - 3 %
      - 0.15
      - 0.14
-     - 0.04
+     - 0.03
      - model against extracted bank
      - model
    * - logic_bench
@@ -387,37 +387,44 @@ figure marked open stands in signoff/pending.
      - flow
    * - start_state_mv
      - 0.2 mV
-     - 0.084
-     - 0.041
-     - 0.140
+     - 0.118
+     - 0.105
+     - 0.142
      - extracted bank
      - acquire
    * - pedestal_spread_corners
      - 2 mV
      - –
-     - 1.93
-     - 0.58
+     - 0.41
+     - 0.20
      - extracted bank, no mismatch
      - pedestal
    * - pileup
      - 3 %
-     - 3.83 (open)
-     - 10.25 (open)
-     - 0.04
+     - 3.77 (open)
+     - 9.57 (open)
+     - 0.46
      - extracted bank
      - reconstruct
    * - leakage_amplitude
      - 3 %
-     - 0.17
-     - 21.06 (open)
-     - 0.70
+     - 0.14
+     - 20.80 (open)
+     - 0.34
      - extracted bank
      - leakage
    * - linear_range_fc
      - 12 fC at least
      - 20.0
-     - 14.6
+     - 14.3
      - 20.0
+     - extracted bank
+     - reconstruct
+   * - flag_errors
+     - 0
+     - 0
+     - 0
+     - 0
      - extracted bank
      - reconstruct
    * - csa_stability_small_sensor
@@ -457,16 +464,16 @@ figure marked open stands in signoff/pending.
      - csa_step
    * - shifter_delay
      - 5 ns
-     - 0.92
-     - 1.24
-     - 0.77
+     - 1.21
+     - 1.70
+     - 1.03
      - schematic
      - shifter
    * - shifter_skew
      - 0.5 ns
+     - 0.094
+     - 0.132
      - 0.127
-     - 0.104
-     - 0.153
      - schematic
      - shifter
    * - reruns_* (8 benches)
@@ -479,30 +486,41 @@ figure marked open stands in signoff/pending.
 
 The rows from start_state_mv down are the project's own. The held-peak
 gain (OUTP - OUTN, reconstructed peak over charge, fitted at 4 fC by the
-reconstruct bench) is 67.2 mV/fC at typical, the datasheet gain of the
-function rows, 66.3 mV/fC at slow_cold and 65.9 mV/fC at fast_hot. Stretch
-rows gate nothing. The arrival-time stretch row (8 ns) is met with 7.27 ns
-at fast_hot, and the noise stretch row (150 e) is not, with 231.2 e.
+reconstruct bench) is 68.2 mV/fC at typical, the datasheet gain of the
+function rows, 67.3 mV/fC at slow_cold and 66.8 mV/fC at fast_hot. Stretch
+rows gate nothing. The arrival-time stretch row (8 ns) is met with 4.22 ns
+at typical, the worst corner, and the noise stretch row (150 e) is not,
+with 230.2 e.
 
 The charge range at each corner is the linear range of the reconstruct
-bench: 0.5 fC up to the charge read within 3 % at phase 1, found on a
-ladder of 10, 14 and 20 fC. The largest held sample there is the limit that
-lull::reconstruct takes to flag an overflow (section 4). The table below
-gives both, and a range of 20 fC means at least 20 fC, the ladder's top.
+bench: 0.5 fC up to the charge read within 3 %, found on a ladder of 10, 14
+and 20 fC at phases 1 and 5, the smaller of the two. The largest held
+sample at each phase's range end is taken, and the larger of the two is the
+limit that lull::reconstruct takes to flag an overflow (section 4), since
+the largest sample lies nearer the pulse's peak at one phase than at the
+other. The table below gives both, and a range of 20 fC means at least
+20 fC, the ladder's top.
 
-=========  ==================  ===============================
-Corner     Linear range (fC)   Largest held sample there (mV)
-=========  ==================  ===============================
-typical    20 or more          1289
-slow_cold  14.6                893
-fast_hot   20 or more          1319
-=========  ==================  ===============================
+=========  ===============================  ==================
+Corner     Linear range, phase 1 / 5 (fC)   Overflow limit (mV)
+=========  ===============================  ==================
+typical    20 or more / 20 or more          1334
+slow_cold  14.7 / 14.3                      928
+fast_hot   20 or more / 20 or more          1334
+=========  ===============================  ==================
+
+Row flag_errors counts the wrong flags over the reconstruct bench's 23
+acquisitions, each hit against the range of its own phase. A hit beyond
+the range must be flagged overflow and the acquisition after it flagged
+too, and nothing else may be flagged. At slow_cold both 20 fC hits are
+flagged overflow and the 0.5 fC acquisition after the first is flagged
+after_overflow, and no other flag is raised at any corner.
 
 Steady operation is judged by its own rows. The acquisition after a 10 fC
 hit carries that pulse's tail, so 0.5 fC read there is 3.8 % low at typical
-and 10.3 % low at slow_cold (row pileup, open). With 5 nA of sensor leakage
+and 9.6 % low at slow_cold (row pileup, open). With 5 nA of sensor leakage
 the amplifier output rests at 1.63 V at slow_cold against 1.10 V with 1 nA,
-and 10 fC then reads 21 % low (row leakage_amplitude, open). Every row but these two holds
+and 10 fC then reads 20.8 % low (row leakage_amplitude, open). Every row but these two holds
 at the sensor model's 1 nA, and the noise row is given there.
 
 6 Noise estimate
@@ -523,10 +541,10 @@ corner and phase. The worst of the eight phases is the figure. The spectrum
 is taken at the amplifier output, so that gain and the buffer's noise are
 divided by the path gain from the amplifier output to OUTP - OUTN. The path
 is read once, at S2 of the phase whose S2 lies flattest on the pulse
-(phase 0, 469 ns after the hit, 0.930), and used at every phase, because a
+(phase 0, 469 ns after the hit, 0.939), and used at every phase, because a
 sample on the pulse's steep edge reads the path high.
 
-The worst phase is phase 5, 231.2 e, and phase 0 gives 202.9 e. The
+The worst phase is phase 5, 230.2 e, and phase 0 gives 203.3 e. The
 contributions at phase 5, through the same covariance and weights, are given
 below (noise bench, CI run of section 5). They add in quadrature to the
 bench's figure.
@@ -538,31 +556,31 @@ bench's figure.
    * - Source
      - Electrons rms, phase 5
    * - Rf line, 16 segments
-     - 200.2
+     - 199.4
    * - Sensor leakage, 1 nA
-     - 71.4
+     - 71.1
    * - Amplifier
-     - 56.8
+     - 56.5
    * - CSA input device
-     - 34.2
-   * - Shaper
      - 34.1
+   * - Shaper
+     - 34.0
    * - VREF buffer
-     - 29.3
+     - 29.2
    * - CSA folding source
-     - 27.8
+     - 27.7
    * - CSA, other devices
-     - 25.1
+     - 25.0
    * - Output buffer
-     - 16.4
+     - 16.2
    * - Bias
-     - 10.4
+     - 10.3
    * - kT/C, hold and reference
-     - 8.8
+     - 8.7
    * - Shield divider
      - 3.4
    * - Total
-     - 231.2
+     - 230.2
 
 The noise Monte Carlo of ``make records`` checks the noise code. It adds
 2000 seeded draws of the worst phase's covariance to the levels that the
@@ -597,9 +615,10 @@ puts Cinj (VTPH - VTPL) on the input when it falls to VTPL and takes it
 back when it returns. OUTP - OUTN is zero while the buses are reset or no
 cell is connected, and t_read is 10 ns before the end of the slot, where the
 benches read. M is the readout path. Its diagonal holds each cell's path
-gain, and the other terms are the crosstalk through the buses, mainly the
-reference cell taking up about 0.9% of every sample read before it (design
-notes, sections 5.3 and 8.1).
+gain, and the other terms are the crosstalk through the buses. Before the
+bus shield the reference cell took up about 0.9% of every sample read
+before it. With the shield every such term is within 0.05% (design notes,
+notes 8.1 and 10.1).
 
 7.2 Parameters
 --------------
@@ -664,33 +683,33 @@ run of section 5.
    * - M_kk, path gain
      - –
      - readout path alone, one run a cell moved 0.25 V
-     - 0.9247 to 0.9250
-     - 0.9297 to 0.9302
-     - 0.9174 to 0.9181
+     - 0.9340 to 0.9347
+     - 0.9385 to 0.9388
+     - 0.9276 to 0.9290
    * - M_kj, cell read earlier
      - %
      - same runs
-     - -0.82 to -0.94
-     - -0.77 to -0.87
-     - -0.87 to -1.01
+     - -0.004 to 0.013
+     - -0.002 to 0.011
+     - 0.012 to 0.045
    * - M_kj, cell read later
      - %
      - same runs
-     - 0.00 to 0.03
-     - -0.01 to 0.01
-     - 0.00 to 0.04
+     - -0.021 to 0.032
+     - -0.002 to 0.004
+     - -0.016 to 0.000
    * - P_k, pedestals
      - mV
      - readout path alone at the amplifier's rest level
-     - 75.5 to 78.0
-     - 120.4 to 124.3
-     - 17.9 to 18.8
+     - 78.6 to 79.1
+     - 124.9 to 125.6
+     - 19.4 to 19.7
    * - droop
      - mV/us
      - readout runs, slope over the last 200 ns of the slot
      - -0.001
      - -0.002
-     - 0.045
+     - 0.044
    * - Cinj
      - fF
      - as drawn, not measured
@@ -706,7 +725,7 @@ for 4 fC at phase 3, runs the whole channel for the same hit, and
 reconstructs both with lib/reconstruct.tcl, with the same tau and each with
 its own pedestals. model_agreement is the difference of the two peaks as a
 percentage of the transistors'. It is 0.15% at typical, 0.14% at
-slow_cold and 0.04% at fast_hot, with the model low at each (section 5).
+slow_cold and 0.03% at fast_hot, with the model low at each (section 5).
 The planted fault of the shaper's integrating resistor drawn 600 um long
 instead of 1600 um moves the model's peaking time and fails the row at
 slow_cold, the corner at which sign-off plants it (row
@@ -732,7 +751,8 @@ long for CI and gate nothing.
        chain. The transistors' linearity is the amplitude_error row.
    * - Time error over 64 phases, 4 fC
      - 4.11 ns rms, 6.64 ns at the most
-     - The whole channel gives 4.1 ns rms over its eight phases at typical.
+     - The whole channel gives 4.22 ns rms over its eight phases at
+       typical (reconstruct bench, CI run of section 5).
    * - Noise Monte Carlo, 2000 draws, seed 20261223
      - 230.9 e rms against the estimate's 238.8 e
      - slow_cold and 85 C, phase 7 (section 6)
@@ -772,13 +792,15 @@ It is checked by three benches, shown in the table below.
 9 Layout of the bank
 ====================
 
-The sample-and-hold bank is the drawn core, 217 x 56.5 um, laid out by
+The sample-and-hold bank is the drawn core, 217 x 57.5 um, laid out by
 layout/sh_bank.tcl in Magic from the kit's devices. The five 1 pF hold
 capacitors (four cells and the reference in the middle) stand in one row
 with a dummy capacitor at each end and a grounded TopMetal1 strip between
 neighbours. Each cell's switch stands beside its two half-size dummies, the
 signal and reference buses run side by side with the same number of switch
-junctions, and the clock lines cross the buses at right angles only. It
+junctions and a grounded Metal4 shield between them, which holds their
+coupling to 0.10 fF (11.9 fF without it), and the clock lines cross the
+buses at right angles only. It
 passes the kit's KLayout DRC, as sign-off runs it, and netgen LVS against
 cells/sh_bank.spice. Sign-off's DRC runs no antenna rules, and no density
 rules on this cell, whose configuration does not set density. Its
@@ -830,9 +852,11 @@ four project rows below stand in signoff/pending, and the bank's ends in
 SIGNOFF PASS.
 
 * pileup: 0.5 fC read in the acquisition right after 10 fC is 3.8 % low at
-  typical and 10.3 % low at slow_cold. The first pulse departs from CR-RC
-  4 to 8 us after the hit, and no remedy is built yet.
-* leakage_amplitude: with 5 nA of leakage 10 fC reads 21 % low at
+  typical and 9.6 % low at slow_cold. The first pulse departs from the
+  reconstruction's pulse 4 to 8 us after the hit, and no remedy is built
+  yet. The same pole-zero setting leaves an idle acquisition 13.5 us after
+  a 10 fC hit about 0.6 mV low at slow_cold (design notes, note 10.2).
+* leakage_amplitude: with 5 nA of leakage 10 fC reads 20.8 % low at
   slow_cold, where the leakage's DC path lifts the amplifier output to
   1.63 V and the buffer runs out of range.
 * csa_stability_small_sensor: with a 100 fF sensor and VREF from the bias
@@ -840,12 +864,12 @@ SIGNOFF PASS.
 * csa_exponential: with VREF from the bias block the CSA step deviates up to
   3.46 % from one exponential against 2 %, because VREF moves with the
   shield divider's current.
-* The whole of .ci/run takes 155.2 CPU-minutes against the project's budget
-  of 120 (design notes, note 9.10).
-* The noise stretch row (150 e) is missed with 231.2 e. The thermal noise of
-  the Rf line alone gives 200.2 e at the worst phase, so the stretch row
+* The whole of .ci/run took 234.2 CPU-minutes in the run of section 5
+  against the project's budget of 120 (design notes, note 10.5).
+* The noise stretch row (150 e) is missed with 230.2 e. The thermal noise of
+  the Rf line alone gives 199.4 e at the worst phase, so the stretch row
   needs a different feedback element, not a smaller correction. The limit
-  of 250 e is met with 7.5% of margin.
+  of 250 e is met with 7.9% of margin.
 * The model is linear. It has no saturation, so its linearity record checks
   the reconstruction and not the circuit. Its pole-zero cancellation is
   ideal, and faults that keep the pulse close to a CR-RC shape are followed

@@ -947,7 +947,10 @@ crosstalk (-0.8 to -1.0% for earlier cells, under 0.05% for later ones).
 The model then read the peak 0.17% low at typical, 0.18% at slow_cold and
 0.08% at fast_hot (signoff sim, bench model, extracted bank). The crosstalk
 was in the transistor runs all along, and the rows of the reconstruct bench
-include it.
+include it. Its cause was the coupling between the two buses of the drawn
+bank (note 10.1). With the shield the earlier cells' terms are -0.004 to
+0.045 % at the three corners and the diagonal 0.928 to 0.939 (model bench,
+CI run of revision ce2101b).
 
 8.2 Rest levels of the block runs
 ---------------------------------
@@ -1036,9 +1039,11 @@ at slow_cold (127.83 to 123.34 mV), against 2 mV (bench pedestal, nominal
 circuit, extracted bank). The 20 mismatch samples of the specification's
 row run at typical. At the extreme corners the project's row
 pedestal_spread_corners runs the nominal circuit, because 20 samples at
-each would cost about 40 CPU-minutes. The 20 samples at typical give up to
-1.91 mV, and the nominal circuit 0.58 mV at fast_hot (CI run of revision
-db651c6). The slope is not repaired yet.
+each would add 40 runs of about 80 s of CPU, about 53 CPU-minutes in the CI
+run of revision ce2101b. The 20 samples at typical gave up to 1.91 mV, and
+the nominal circuit 0.58 mV at fast_hot (CI run of revision db651c6). The
+slope came from the coupling between the bank's two buses, and the shield
+of note 10.1 repairs it.
 
 9.4 Leakage
 -----------
@@ -1046,12 +1051,13 @@ db651c6). The slope is not repaired yet.
 The sensor model's leakage is now a parameter (leak, 1 nA by default), each
 leakage has its own power-up, and the leakage bench runs 0.5 and 10 fC at
 phases 1 and 5 with 5 nA, against the gain fitted at 4 fC at that leakage.
-At typical every point reads within 0.15%, with the amplifier output
-resting at 1.425 V and the pedestals at 477 to 462 mV. At slow_cold 10 fC
-reads 17.6% low at phase 1 and 21.1% low at phase 5, while 0.5 fC stays
-within 0.35% (bench leakage). The amplifier output rests at 1.632 V there,
-and the pedestals at 620 to 602 mV, so a 10 fC pulse runs the buffer out of
-range. The row stands open until the leakage's DC path is kept off the
+At typical every point reads within 0.14%, with the amplifier output
+resting at 1.425 V and the pedestals at 481.5 to 480.9 mV. At slow_cold
+10 fC reads 17.3% low at phase 1 and 20.8% low at phase 5, while 0.5 fC
+stays within 0.36%. The amplifier output rests at 1.631 V there, and the
+pedestals at 625.1 to 624.3 mV, so a 10 fC pulse runs the buffer out of
+range (leakage bench, CI run of revision ce2101b, with the bus shield of
+note 10.1). The row stands open until the leakage's DC path is kept off the
 amplifier output.
 
 9.5 Peaking-time run
@@ -1065,8 +1071,10 @@ to 2 ns and give the same peak, and the short run takes about 3 s of CPU
 against about 16 s. A limit of 20 ns was tried first. It put the peak at
 418.9 ns at fast_hot against 412.3 ns with 5, 2 and 1 ns limits and with
 none, and the reconstruct bench then read the arrival time 16.8 ns rms
-there (phase 0 32 ns early) against 6.9 ns from the same samples with the
-412 ns of the finer steps. The peaking time is now 544.5, 687.9 and
+there (phase 0 32 ns early, CI run of revision 0ff465f). Run again on the
+same samples with the 412 ns of the finer steps, the bench read 6.9 ns rms
+(a single run at fast_hot while designing, whose log was not kept), and
+the CI run of revision db651c6 gave 7.27 ns. The peaking time is now 544.5, 687.9 and
 412.3 ns at typical, slow_cold and fast_hot (bench tau).
 
 9.6 Ripple over ten phases
@@ -1113,10 +1121,13 @@ phase 0 and 0.941 at phase 6. S3 reads 0.920 to 0.929, because its read
 takes up about 0.9 % of the S2 read before it (note 8.1). The bench now reads
 the path once, at the S2 that lies flattest on a CR-RC pulse of the
 shaper's tau (phase 0 at slow_cold, 0.930), and uses it at every phase. The
-estimate went from 238.75 e at phase 7 to 230.96 e at phase 5 (bench noise
-at slow_cold and 85 C). The power-up changed between those two runs (note
-9.2), and the old reading on the second run's samples gives 238.92 e, so
-the path accounts for 7.96 e.
+estimate went from 238.75 e at phase 7 (CI run of revision fb1070c) to
+230.96 e at phase 5 (one run of the noise bench at slow_cold and 85 C while
+designing, whose log was not kept). The CI run of revision db651c6 gave
+231.2 e. The power-up changed between the first two runs (note 9.2), and
+the old reading on the second run's samples gave 238.92 e in that same
+run, so the path accounted for 7.96 e. With the bus shield the path is
+0.939 and the estimate 230.2 e at phase 5 (CI run of revision ce2101b).
 
 Nothing tested the noise chain against an absolute answer, and the final
 conversion could be doubled under every test. The tests now carry white
@@ -1134,7 +1145,8 @@ variance by the path instead of its square, multiplying the gain by the path
 and doubling the variance made from the rms were each put into the library
 in turn, and each failed three tests. The noise bench at slow_cold and 85 C
 printed the same figures and wrote the same covariance file before and after
-the move (231.24 e at phase 5, path 0.93023).
+the move (231.24 e at phase 5, path 0.93023, single runs on revisions
+fef29f1 and bc0c4a8).
 
 9.9 Planted faults on passing rows
 ----------------------------------
@@ -1191,7 +1203,8 @@ A whole-channel acquisition takes 30 to 45 s of CPU, and 80 % of that is
 the evaluation of the devices (ngspice's matrix load), of which the 13
 level shifters and their 13 kit buffers hold 208 of the 364 MOS devices.
 No cut found keeps every row at every corner, so the budget stands open in
-signoff/pending.
+signoff/pending. Note 10.5 gives the cost after the level shifter of note
+10.3.
 
 10 Repairs from the review of steady operation
 ==============================================
@@ -1312,3 +1325,51 @@ was 914 mV at slow_cold, where the clipped 20 fC samples stood at 1016 and
 phase 5, which passes because the flag takes only samples beyond it. The
 tests now put a sample exactly on the limit and one ulp beyond, on both
 sides, so that ``>=`` in place of ``>`` fails six of them.
+
+10.5 CPU time of sign-off
+-------------------------
+
+The whole of .ci/run on a clean clone of revision ce2101b took 2104 s and
+234.2 CPU-minutes on this machine's 8 cores. The table below gives each
+command bench's CPU time as make check printed it in that run, against the
+CI run of revision db651c6 on an earlier machine (note 9.10).
+
+===========  ======  ==================  ==================
+Bench        Points  ce2101b, CPU-min    db651c6, CPU-min
+===========  ======  ==================  ==================
+reconstruct  3       61.72               41.34
+ripple       3       47.08               28.89
+pedestal     22      30.00               22.12
+testmode     3       25.00               16.78
+leakage      3       18.16               12.98
+model        3       18.03               11.51
+acquire      3       9.72                5.55
+noise        1       6.93                5.90
+powerup      3       2.66                1.38
+flow         1       2.58                1.18
+tau          3       0.48                0.28
+logic        1       0.16                0.06
+===========  ======  ==================  ==================
+
+Every bench took 1.2 to 2.7 times its earlier figure, the flow and the
+logic bench among them, which no change of this revision touches. The
+reconstruct bench gained 3 acquisitions a corner for the overflow flags
+(note 10.4), 25 where it ran 23. The acquire bench at typical took 204.6 s
+of CPU inside the CI run. Run alone on the same machine (``signoff sim
+signoff/channel.toml acquire --corner typical``) it took 124.2 s with the
+new level shifter (revision 19b3dad, without the bus shield) and 155.7 s
+with the former one (revision fef29f1). The figure therefore moves with the
+machine and with CI's own parallel load by more than the 22 % that the
+level shifter saves, and the runs of different machines cannot be compared
+bench by bench. The budget stays open in signoff/pending with this run's
+figure.
+
+The power-up that every bench and pedestal sample runs first takes about
+30 s of CPU alone at typical. A second deck that went on from the ramped
+state at 8 us with a 100 ns step was tried on a scratch copy. It saved
+about 7 s of each power-up, and the pedestals of the acquisitions after it
+then stood near 834 mV where they stood at 81 mV, so the state was not the
+same. It was dropped. A 10 ns step limit in the acquisitions gave about 10
+% less CPU in one hit run, with samples within 0.07 mV, and is not taken,
+because the 5 ns limit was set for stalls of the pedestal bench's mismatch
+samples and no run of all benches has shown the wider limit safe.

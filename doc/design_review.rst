@@ -503,7 +503,11 @@ test that covers it, or the pending row where the fix is not made yet.
        acquisition at slow_cold.
      - serious
      - A grounded Metal4 shield between the two buses takes the coupling to
-       0.10 fF (design notes, note 10.1). @@S5
+       0.10 fF (design notes, note 10.1). In the CI run of revision
+       ce2101b the pedestal spread is 0.41 mV at slow_cold and 0.20 mV at
+       fast_hot without mismatch, and at most 0.46 mV over the 20 samples
+       at typical. The reference cell stands 2.8 mV above VREF after a
+       10 fC acquisition, its level after an idle one.
      - row pedestal_spread, project row pedestal_spread_corners, and the
        bank's own row bank_pedestal_spread
    * - S6
@@ -511,8 +515,13 @@ test that covers it, or the pending row where the fix is not made yet.
        flag, the limit was calibrated at phase 1 only, and a change of
        ``>`` to ``>=`` in the limit passed every test.
      - minor
-     - @@S6
-     - @@S6cover
+     - The reconstruct bench passes its own 23 acquisitions through the
+       flag in the order taken, with the range and the limit taken at
+       phases 1 and 5. The 20 fC run at phase 1 goes on into a 0.5 fC
+       acquisition (design notes, note 10.4).
+     - project row flag_errors (0 at every corner in the CI run of
+       revision ce2101b), tests 13.x to 18.x in tests/reconstruct.test and
+       range-3.x and range-4.x in tests/gain.test
    * - S7
      - The noise bench's path-gain step had no test (three mutations
        passed all 272 tests). The CPU figures, several design-note figures
@@ -521,10 +530,12 @@ test that covers it, or the pending row where the fix is not made yet.
        hit read 0.41 to 0.57 mV below the preset pedestals.
      - minor
      - The path gain and its referral to the amplifier output are library
-       procedures with closed-form tests. Every figure in the documents
-       names the run that made it. The late idle offset is the shaper's
-       undershoot after the CSA's decay (design notes, note 10.2), which
-       the pole-zero repair of S1 removes.
+       procedures with closed-form tests. The figures that the review
+       named now name the runs that made them, and the CPU figures are
+       those of one CI run with the spread between runs. The late idle
+       offset is the shaper's undershoot after the CSA's decay (design
+       notes, note 10.2), which the pole-zero repair of S1 is meant to
+       remove.
      - tests path-1.1 to path-2.7 in tests/noise.test, each mutation
        failing three; the CPU time printed by .ci/run
 

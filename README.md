@@ -24,7 +24,7 @@ The table below gives the figure of each row of the specification at the
 typical corner and the worst over the three corners (typical; slow_cold at
 3.0 V and -20 C; fast_hot at 3.6 V and 85 C). Every figure comes from one
 run of `signoff run signoff/channel.toml` by .ci/run on a clean clone of
-revision db651c6 (1459 s and 155.2 CPU-minutes for the whole of .ci/run on
+revision ce2101b (2104 s and 234.2 CPU-minutes for the whole of .ci/run on
 8 cores). Every bench starts from a state of steady operation, with the
 hold cells and the inner plates of their capacitors at the idle level, and
 the pedestal row is judged on the whole channel with its sensor. The
@@ -40,16 +40,16 @@ corner.
 
 | Row | Limit | Typical | Worst | Source | Bench |
 |---|---|---|---|---|---|
-| function_typical, function | 3.6 to 4.4 fC, 3 to 5 fC | 3.99 fC | 3.91 fC | extracted bank | acquire |
-| amplitude_error | 3 % | 0.27 % | 0.61 % | extracted bank | reconstruct |
-| arrival_time | 20 ns rms | 4.0 ns | 7.3 ns | extracted bank | reconstruct |
-| noise | 250 e |  | 231.2 e | extracted bank, estimate | noise |
-| pedestal_spread | 2 mV |  | 1.91 mV (20 samples) | extracted bank | pedestal |
-| ripple | 200 e | 53.5 e | 80.7 e | extracted bank | ripple |
-| test_steps | 15 ns | 1.90 ns | 3.39 ns | extracted bank | testmode |
+| function_typical, function | 3.6 to 4.4 fC, 3 to 5 fC | 4.06 fC | 3.98 fC | extracted bank | acquire |
+| amplitude_error | 3 % | 0.25 % | 0.37 % | extracted bank | reconstruct |
+| arrival_time | 20 ns rms | 4.2 ns | 4.2 ns | extracted bank | reconstruct |
+| noise | 250 e |  | 230.2 e | extracted bank, estimate | noise |
+| pedestal_spread | 2 mV |  | 0.46 mV (20 samples) | extracted bank | pedestal |
+| ripple | 200 e | 57.3 e | 93.1 e | extracted bank | ripple |
+| test_steps | 15 ns | 0.97 ns | 1.53 ns | extracted bank | testmode |
 | test_monotonic | 0 | 0 | 0 | extracted bank | testmode |
 | power | 3 mW | 2.66 mW | 2.66 mW | extracted bank | acquire |
-| startup | 20 us | 6.25 us | 8.66 us | extracted bank | powerup |
+| startup | 20 us | 6.26 us | 8.68 us | extracted bank | powerup |
 | csa_stability | 60 deg at least | 62.3 deg | 62.3 deg | schematic | csa_loop |
 | amp_stability | 60 deg at least | 76.5 deg | 74.5 deg | schematic | amp_loop |
 | vref_stability | 60 deg at least | 67.0 deg | 64.2 deg | schematic | vref_loop |
@@ -62,35 +62,39 @@ corner.
 
 The project's own rows judge steady operation. Two idle acquisitions in a
 row agree within 0.14 mV (start_state_mv, 0.2 mV at most), the pedestal
-spread without mismatch is 1.93 mV at slow_cold and 0.58 mV at fast_hot
+spread without mismatch is 0.41 mV at slow_cold and 0.20 mV at fast_hot
 (pedestal_spread_corners), and the linear range is 20 fC or more at typical
-and fast_hot and 14.6 fC at slow_cold (linear_range_fc, 12 fC at least).
-The rows peaking_time (412 ns at fast_hot against 400 ns), pulse_residue
-(4.1% against 5%), shifter_delay (1.24 ns against 5 ns), shifter_skew
-(0.15 ns against 0.5 ns) and every reruns_* row (0) hold. Four rows are
-missed and stand in signoff/pending.
+and fast_hot and 14.3 fC at slow_cold (linear_range_fc, the smaller of
+phases 1 and 5, 12 fC at least). The reconstruction's overflow flag is
+judged on every acquisition of the reconstruct bench and makes no wrong
+flag at any corner (flag_errors). The rows peaking_time (412 ns at fast_hot
+against 400 ns), pulse_residue (4.1% against 5%), shifter_delay (1.70 ns
+against 5 ns), shifter_skew (0.13 ns against 0.5 ns) and every reruns_* row
+(0) hold. Four rows are missed and stand in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| pileup (0.5 fC after 10 fC) | 3 % | 3.83 % | 10.25 % | 0.04 % | reconstruct |
-| leakage_amplitude (5 nA) | 3 % | 0.17 % | 21.06 % | 0.70 % | leakage |
+| pileup (0.5 fC after 10 fC) | 3 % | 3.77 % | 9.57 % | 0.46 % | reconstruct |
+| leakage_amplitude (5 nA) | 3 % | 0.14 % | 20.80 % | 0.34 % | leakage |
 | csa_stability_small_sensor (100 fF) | 60 deg at least | 57.3 deg | 58.9 deg | 56.4 deg | csa_loop |
 | csa_exponential | 2 % | 2.39 % | 1.76 % | 3.46 % | csa_step |
 
-The last two follow from the loop benches now running at the channel's own
-VREF from its bias block instead of an ideal 0.75 V source. The stretch row
-of arrival time is met (7.3 ns against 8 ns), and that of noise is missed
-(231.2 e against 150 e). The nominal held-peak gain is 67.2 mV/fC at
-typical (OUTP - OUTN, reconstructed peak over charge, bench reconstruct),
-and the peaking time of the CSA and shaper is 545 ns at typical, 688 ns at
-slow_cold and 412 ns at fast_hot. The figures at the crossings of the
-corners are in the design notes (section 6). They were made on an earlier
-revision and have not been run again.
+The last two follow from the shield divider of the CSA returning its
+current into VREF, which the loop benches take from the channel's bias
+block. The stretch row of arrival time is met (4.2 ns against 8 ns), and
+that of noise is missed (230.2 e against 150 e). The nominal held-peak gain
+is 68.2 mV/fC at typical (OUTP - OUTN, reconstructed peak over charge,
+bench reconstruct), and the peaking time of the CSA and shaper is 545 ns at
+typical, 688 ns at slow_cold and 412 ns at fast_hot. The figures at the
+crossings of the corners are in the design notes (section 6). They were
+made on an earlier revision and have not been run again.
 
-.ci/run took 155.2 CPU-minutes, over the project's budget of 120, because
-the ten ripple phases, the leakage bench and the whole-channel pedestals
-now run at every corner. The cost of each bench is printed by `make check`
-and given in the design notes (note 9.10).
+.ci/run took 234.2 CPU-minutes, over the project's budget of 120. The benches
+of the revision before took 122.6 to 155.2 CPU-minutes on other machines,
+and on this machine the acquire bench took about 1.6 times as much CPU
+inside CI's parallel run as alone, so the figure moves with the machine and
+its load. The cost of each bench is printed by `make check` and given in
+the design notes (note 10.5).
 
 ## Use
 
