@@ -572,9 +572,11 @@ bench's device spectra are read from a binary raw file with binary scan
 4.11 Ripple phases
 ------------------
 
-The ripple bench ran ten ripple phases at each corner, where the row
-defines one (an edge 3 ns before each sample). Sign-off now runs that phase
-alone, and ``make ripple-sweep`` runs all ten at every corner. On revision
+The ripple bench ran ten ripple phases at each corner, where the row was
+then taken to define one (an edge 3 ns before each sample). Sign-off then
+ran that phase alone, and a make target ran all ten at every corner, until
+note 9.6 took the row back to the worst of the ten phases and removed the
+target. On revision
 db0877d (extracted bank) the row's own phase gave 47.6, 40.8 and 61.1 e at
 typical, slow_cold and fast_hot, and the worst of the ten phases 53.4 e
 (typical, first edge 45 ns after the row's), 40.8 e (slow_cold, the row's
