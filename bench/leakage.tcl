@@ -10,14 +10,14 @@ set period $lull::channel::period
 set leak   5e-9
 
 # same-corner shaper and pedestals at this leakage
-set tau [dict get [lull::channel::tau tau leak $leak] tau]
+set taus [dict get [lull::channel::pulse tau leak $leak] taus]
 set idle [lull::channel::acquire pedestal charge 0 leak $leak]
 set pedestals [dict get $idle samples]
 
 proc amplitude {charge phase} {
-    global tau pedestals period leak
+    global taus pedestals period leak
     set run [lull::channel::acquire q${charge}_p$phase charge $charge phase $phase leak $leak]
-    dict get [lull::reconstruct::pulse [dict get $run samples] $pedestals $tau $period] amplitude
+    dict get [lull::reconstruct::pulse [dict get $run samples] $pedestals $taus $period] amplitude
 }
 
 # gain fitted at 4 fC, phases 1 and 5

@@ -16,20 +16,22 @@ set delay [expr {[lull::channel::hit_time $phase] - [lull::channel::sample_time 
 # ---------------------------------------------------------------------------
 
 set csa [lull::model::csa csa]
-set shaper [lull::channel::tau shaper waves 1]
+set shaper [lull::channel::pulse shaper]
 set amplifier [lull::model::amplifier amplifier [dict get $shaper base]]
 # 0.25 V above rest is about where a 4 fC hit leaves S2 and S3
 set readout [lull::model::readout readout [dict get $amplifier rest] 0.25]
 
-set tau [dict get $shaper tau]
+set taus [dict get $shaper taus]
+set latency [dict get $shaper latency]
 set parameters [dict create \
     csa_gain    [dict get $csa gain] \
     csa_rise    [dict get $csa rise] \
     csa_decay   [dict get $csa decay] \
-    shaper_tau  $tau \
+    shaper_slow [lindex $taus 0] \
+    shaper_fast [lindex $taus 1] \
     shaper_gain [expr {[dict get $shaper gain] / [dict get $csa gain]}] \
     amp_gain    [dict get $amplifier gain] \
-    amp_delay   [dict get $amplifier delay] \
+    latency     $latency \
     droop       [dict get $readout droop] \
     read_early  $lull::channel::early \
     common      [dict get $readout common] \
@@ -44,13 +46,13 @@ lull::model::write_parameters $file $parameters
 # ---------------------------------------------------------------------------
 
 lassign [lull::model::acquire model $file [list {0 0} [list 4 $delay]]] quiet loud
-set model [dict get [lull::reconstruct::pulse $loud $quiet $tau $period] amplitude]
+set model [dict get [lull::reconstruct::pulse $loud $quiet $taus $period] amplitude]
 
 set pedestal [lull::channel::acquire pedestal charge 0]
 set hit [lull::channel::acquire hit charge 4 phase $phase]
 set pedestals [dict get $pedestal samples]
 set samples [dict get $hit samples]
-set transistors [dict get [lull::reconstruct::pulse $samples $pedestals $tau $period] amplitude]
+set transistors [dict get [lull::reconstruct::pulse $samples $pedestals $taus $period] amplitude]
 
 # ---------------------------------------------------------------------------
 # Figures
@@ -59,10 +61,13 @@ set transistors [dict get [lull::reconstruct::pulse $samples $pedestals $tau $pe
 lull::sim::figure csa_gain_mv_fc [expr {1e3 * [dict get $parameters csa_gain]}]
 lull::sim::figure csa_rise_ns [expr {1e9 * [dict get $parameters csa_rise]}]
 lull::sim::figure csa_decay_us [expr {1e6 * [dict get $parameters csa_decay]}]
-lull::sim::figure tau_ns [expr {1e9 * $tau}]
+lull::sim::figure tau_ns [expr {1e9 * [dict get $shaper tau]}]
+lull::sim::figure slow_ns [expr {1e9 * [lindex $taus 0]}]
+lull::sim::figure fast_ns [expr {1e9 * [lindex $taus 1]}]
+lull::sim::figure latency_ns [expr {1e9 * $latency}]
 lull::sim::figure shaper_gain [dict get $parameters shaper_gain]
 lull::sim::figure amp_gain [dict get $parameters amp_gain]
-lull::sim::figure amp_delay_ns [expr {1e9 * [dict get $parameters amp_delay]}]
+lull::sim::figure amp_delay_ns [expr {1e9 * [dict get $amplifier delay]}]
 foreach k {0 1 2 3} row [dict get $readout path] level [dict get $readout pedestals] {
     lull::sim::figure path_gain$k [lindex $row $k]
     foreach j {0 1 2 3} {

@@ -13,7 +13,9 @@ set celsius [lull::sim::setting temp]
 
 # same-corner spectra, shaper and pedestals
 set spectra [lull::channel::spectra spectra]
-set tau [dict get [lull::channel::tau tau] tau]
+set shape [lull::channel::pulse tau]
+set tau [dict get $shape tau]
+set taus [dict get $shape taus]
 set pedestal [lull::channel::acquire pedestal charge 0]
 set pedestals [dict get $pedestal samples]
 
@@ -31,10 +33,9 @@ set runs [lmap phase $phases {
 # reads high (0.980 at phase 7 against 0.930 at phase 0). S3 is not used,
 # because its read took up about 0.9% of S2 through the reference bus
 # before the bank's buses were shielded (design notes, notes 8.1 and 10.1).
-set flattest [lindex [lsort -real -index 1 [lmap phase $phases {
-    set after [expr {[lull::channel::sample_time 2] - [lull::channel::hit_time $phase]}]
-    list $phase [expr {abs(1.0 / $after - 1.0 / $tau)}]
-}]] 0 0]
+set flattest [lull::noise::flattest [lmap phase $phases {
+    expr {[lull::channel::sample_time 2] - [lull::channel::hit_time $phase]}
+}] $tau]
 set path [lull::noise::path_gain [lindex $runs $flattest] $pedestal 2]
 lull::sim::figure path_phase $flattest
 lull::sim::figure path $path
@@ -43,11 +44,11 @@ set results {}
 set inputs {}
 foreach phase $phases run $runs {
     set samples [lmap a [dict get $run samples] b $pedestals {expr {$a - $b}}]
-    set peak [dict get [lull::reconstruct::deconvolve $samples $tau $period] amplitude]
+    set peak [dict get [lull::reconstruct::deconvolve $samples $taus $period] amplitude]
     set referred [lull::noise::refer [lull::noise::gain_per_electron $peak 4] \
         [dict get $spectra buffer_total] $path]
     set enc [lull::noise::enc [dict get $spectra spectrum] -samples $samples \
-        -tau $tau -period $period -gain [dict get $referred gain] \
+        -tau $taus -period $period -gain [dict get $referred gain] \
         -celsius $celsius -hold [list $hold $hold $hold $hold] \
         -reference $hold -buffer [dict get $referred buffer]]
     lappend results $enc
@@ -84,12 +85,12 @@ set groups {
 set vectors [lull::sim::raw_vectors [dict get $spectra devices]]
 set grouped [lull::noise::group_spectra [lull::noise::device_totals $vectors] \
     [dict get $vectors frequency] $groups]
-set parts [lull::noise::contributions $grouped -samples $samples -tau $tau \
+set parts [lull::noise::contributions $grouped -samples $samples -tau $taus \
     -period $period -gain $gain]
 dict for {label electrons} $parts {
     lull::sim::figure enc_${label}_e $electrons
 }
-set weights [lull::noise::weights $samples $tau $period]
+set weights [lull::noise::weights $samples $taus $period]
 set sampled [lull::noise::matrix {0 0 0 0} -hold [list $hold $hold $hold $hold] \
     -reference $hold -celsius $celsius]
 lull::sim::figure enc_ktc_e [lull::noise::electrons [lull::noise::variance $weights $sampled] $gain]

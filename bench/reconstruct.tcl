@@ -6,13 +6,20 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. li
 package require lull::channel
 package require lull::reconstruct
 package require lull::gain
+package require lull::noise
 
 set period $lull::channel::period
 
-# same-corner shaper and pedestals
-set tau [dict get [lull::channel::tau tau] tau]
+# same-corner pulse and pedestals
+set shape [lull::channel::pulse tau]
+set taus [dict get $shape taus]
+set latency [dict get $shape latency]
 set idle [lull::channel::acquire pedestal charge 0]
 set pedestals [dict get $idle samples]
+lull::sim::figure tau_ns [expr {1e9 * [dict get $shape tau]}]
+lull::sim::figure slow_ns [expr {1e9 * [lindex $taus 0]}]
+lull::sim::figure fast_ns [expr {1e9 * [lindex $taus 1]}]
+lull::sim::figure latency_ns [expr {1e9 * $latency}]
 set ladder [dict create]
 set taken {}
 
@@ -26,9 +33,10 @@ proc largest {samples} {
 # Options go to lull::channel::acquire. Every acquisition of the run is kept
 # with its charge and phase, in the order taken, for the overflow flags.
 proc hit {charge phase args} {
-    global tau pedestals period taken
+    global taus latency pedestals period taken
     set run [lull::channel::acquire q${charge}_p$phase charge $charge phase $phase {*}$args]
-    dict set run result [lull::reconstruct::pulse [dict get $run samples] $pedestals $tau $period]
+    dict set run result [lull::reconstruct::pulse [dict get $run samples] $pedestals $taus \
+        $period -latency $latency]
     set acquisitions [list [list $charge $phase [dict get $run samples]]]
     foreach later [dict get [dict merge {then {}} $args] then] values [dict get $run later] {
         set later [dict merge {charge 0 phase 3} $later]
@@ -41,8 +49,10 @@ proc hit {charge phase args} {
 # arrival time, 4 fC at eight phases
 set squares 0.0
 set amplitudes [dict create]
+set fours [dict create]
 foreach phase {0 1 2 3 4 5 6 7} {
-    set result [dict get [hit 4 $phase] result]
+    dict set fours $phase [hit 4 $phase]
+    set result [dict get $fours $phase result]
     set error [expr {[lull::channel::sample_time 1] + [dict get $result time]
                      - [lull::channel::hit_time $phase]}]
     set squares [expr {$squares + $error * $error}]
@@ -112,7 +122,8 @@ lull::sim::figure linear_range_bounded [dict get $range bounded]
 
 # Pile-up: 0.5 fC in the acquisition right after 10 fC, both at phase 1,
 # the second START taken at E9 with no reset in between.
-set result [lull::reconstruct::pulse [dict get $pileup samples] $pedestals $tau $period]
+set result [lull::reconstruct::pulse [dict get $pileup samples] $pedestals $taus $period \
+    -latency $latency]
 set error [expr {[dict get $result amplitude] / (0.5 * $gain) - 1}]
 lull::sim::figure pileup_error_pct [expr {100 * $error}]
 lull::sim::figure pileup_pct [expr {100 * abs($error)}]
@@ -121,9 +132,44 @@ lull::sim::figure pileup_time_error_ns [expr {1e9 * ([lull::channel::sample_time
 lull::sim::figure pileup_tail_mv [expr {1e3 * ([lindex [dict get $pileup amplifier] 0]
     - [lindex [dict get $idle amplifier] 0])}]
 
-# Overflow flags of every acquisition but the idle one that gives the
-# pedestals, each run's in the order taken. A phase without a ladder of its
-# own is judged against the channel's range.
+# A 10 fC hit that no acquisition takes, 2.5 us before S0 of the second
+# acquisition of a run (at E5, as the readout of the first begins), then
+# 0.5 fC at phase 1 in that acquisition.
+set second [lull::channel::edge [expr {[lull::channel::start_edge 1] + 1}]]
+set stray [expr {$second - 2.5e-6 - [lull::channel::edge 0]}]
+set run [lull::channel::acquire unacquired charge 0 stray [list [list 10 $stray]] \
+    then {{charge 0.5 phase 1}}]
+set unacquired [lindex [dict get $run later] 0]
+set result [lull::reconstruct::pulse [dict get $unacquired samples] $pedestals $taus $period \
+    -latency $latency]
+set error [expr {[dict get $result amplitude] / (0.5 * $gain) - 1}]
+lull::sim::figure pileup_unacquired_error_pct [expr {100 * $error}]
+lull::sim::figure pileup_unacquired_pct [expr {100 * abs($error)}]
+lull::sim::figure pileup_unacquired_time_error_ns [expr {1e9 * ([lull::channel::sample_time 1]
+    + [dict get $result time] - [lull::channel::hit_time 1])}]
+lull::sim::figure pileup_unacquired_tail_mv [expr {1e3 * ([lindex [dict get $unacquired amplifier] 0]
+    - [lindex [dict get $idle amplifier] 0])}]
+lappend taken [list [list 10 stray {}] [list 0.5 1 [dict get $unacquired samples]]]
+
+# Noise on the four samples at OUTP - OUTN, for the pile-up flag: the
+# same-corner spectrum at amp_out through the path of the flattest S2 of
+# the 4 fC runs, with the hold and reference kT/C and the buffer's noise.
+set spectra [lull::channel::spectra spectra]
+set flattest [lull::noise::flattest [lmap phase {0 1 2 3 4 5 6 7} {
+    expr {[lull::channel::sample_time 2] - [lull::channel::hit_time $phase]}
+}] [dict get $shape tau]]
+set path [lull::noise::path_gain [dict get $fours $flattest] $idle 2]
+set referred [lull::noise::refer 1 [dict get $spectra buffer_total] $path]
+set lags [lull::noise::covariance [lull::noise::read_spectrum [dict get $spectra spectrum]] $period 4]
+set rows [lull::noise::matrix $lags -hold {1e-12 1e-12 1e-12 1e-12} -reference 1e-12 \
+    -buffer [dict get $referred buffer] -celsius [lull::sim::setting temp]]
+set noise [lmap row $rows {lmap value $row {expr {$value * $path * $path}}}]
+lull::sim::figure sample_noise_mv [expr {1e3 * sqrt([lindex $noise 0 0])}]
+
+# Flags of every acquisition but the idle one that gives the pedestals,
+# each run's in the order taken. A phase without a ladder of its own is
+# judged against the channel's range. A hit that no acquisition took counts
+# as an earlier hit of its run and is then dropped from the lists.
 set expected {}
 set found {}
 foreach acquisitions $taken {
@@ -131,10 +177,16 @@ foreach acquisitions $taken {
     set hits {}
     set bounds {}
     set pairs {}
+    set kept {}
     foreach acquisition $acquisitions {
         lassign $acquisition charge phase samples
-        lappend labels q${charge}_p$phase
         lappend hits $charge
+        lappend kept [expr {$phase ne "stray"}]
+        if {$phase eq "stray"} {
+            lappend bounds $charge
+            continue
+        }
+        lappend labels q${charge}_p$phase
         if {[dict exists $ranges $phase]} {
             lappend bounds [dict get $ranges $phase charge]
         } else {
@@ -142,8 +194,28 @@ foreach acquisitions $taken {
         }
         lappend pairs [list $samples $pedestals]
     }
-    set wanted [lull::reconstruct::expected_flags $hits $bounds]
-    set flags [lmap result [lull::reconstruct::series $pairs $tau $period $limit] {dict get $result flag}]
+    set results [lull::reconstruct::series $pairs $taus $period $limit \
+        -latency $latency -noise $noise]
+    set errors {}
+    set index 0
+    foreach keep $kept charge $hits {
+        set error ""
+        if {$keep} {
+            set result [lindex $results $index]
+            if {[dict exists $result amplitude]} {
+                set error [expr {[dict get $result amplitude] / ($charge * $gain) - 1}]
+            }
+            incr index
+        }
+        lappend errors $error
+    }
+    set wanted {}
+    foreach flag [lull::reconstruct::expected_flags $hits $bounds $errors] keep $kept {
+        if {$keep} {
+            lappend wanted $flag
+        }
+    }
+    set flags [lmap result $results {dict get $result flag}]
     lappend expected {*}$wanted
     lappend found {*}$flags
     puts [format "flags %-18s expected %-26s found %s" [join $labels +] \
@@ -151,7 +223,7 @@ foreach acquisitions $taken {
         [join [lmap flag $flags {expr {$flag eq "" ? "-" : $flag}}] ,]]
 }
 set wrong [lull::reconstruct::wrong_flags $expected $found]
-lull::sim::figure flags_expected [llength [lsearch -all -not -exact $expected ""]]
+lull::sim::figure flags_expected [llength [lsearch -all -not -regexp $expected {^(|any)$}]]
 lull::sim::figure flags_found [llength [lsearch -all -not -exact $found ""]]
 lull::sim::figure flags_missing [dict get $wrong missing]
 lull::sim::figure flags_extra [dict get $wrong extra]

@@ -11,10 +11,10 @@ set amplitude 0.020
 set electron 1.602176634e-19
 
 # same-corner gain
-set tau [dict get [lull::channel::tau tau] tau]
+set taus [dict get [lull::channel::pulse tau] taus]
 set pedestals [dict get [lull::channel::acquire pedestal charge 0] samples]
 set quiet [dict get [lull::channel::acquire quiet charge 4 phase $phase] samples]
-set peak [dict get [lull::reconstruct::pulse $quiet $pedestals $tau $lull::channel::period] amplitude]
+set peak [dict get [lull::reconstruct::pulse $quiet $pedestals $taus $lull::channel::period] amplitude]
 set gain [expr {$peak / (4e-15 / $electron)}]
 
 # The ripple period divides the sample period, so every sample of a run

@@ -10,14 +10,17 @@ set period $lull::channel::period
 set tick $lull::channel::tick
 
 # same-corner shaper and pedestals
-set tau [dict get [lull::channel::tau tau] tau]
+set shape [lull::channel::pulse tau]
+set taus [dict get $shape taus]
+set latency [dict get $shape latency]
 set pedestals [dict get [lull::channel::acquire pedestal charge 0] samples]
 
 # one acquisition a phase, 4 fC through the injection capacitor
 set times {}
 foreach phase {0 1 2 3 4 5 6 7} {
     set run [lull::channel::acquire test_p$phase charge 4 phase $phase test 1]
-    set result [lull::reconstruct::pulse [dict get $run samples] $pedestals $tau $period]
+    set result [lull::reconstruct::pulse [dict get $run samples] $pedestals $taus $period \
+        -latency $latency]
     lappend times [dict get $result time]
     lull::sim::figure time_p${phase}_ns [expr {1e9 * [dict get $result time]}]
 }

@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require lull::sim
+package require lull::shape
 
 namespace eval lull::channel {
     # Reset release, the first CLK2 rising edge and E0, at which START is
@@ -96,6 +97,8 @@ proc lull::channel::stop_time {{count 1}} {
 #   then     further acquisitions of the same run, a list of dicts with
 #            charge and phase, each START taken at E(9 n) with no reset
 #            in between, as in steady operation
+#   stray    hits that no acquisition takes, a list of charge (fC) and
+#            time after E0 (s) pairs, such as a hit during a readout
 #   test     1: the sequencer fires the injection instead of the sensor
 #   ripple   square ripple on VDD, volts peak to peak, 20 MHz, no DC part
 #   delay    delay of the ripple's first edge, seconds
@@ -109,8 +112,8 @@ proc lull::channel::body {args} {
     variable vtph
     variable width
     variable droop_span
-    set options [dict merge {charge 0 phase 3 then {} test 0 ripple 0 delay 0 leak 1e-9
-                             top channel save {} levels {0 0 0 0}} $args]
+    set options [dict merge {charge 0 phase 3 then {} stray {} test 0 ripple 0 delay 0
+                             leak 1e-9 top channel save {} levels {0 0 0 0}} $args]
     dict with options {}
     set hits [list [dict create charge $charge phase $phase]]
     foreach later $then {
@@ -152,6 +155,12 @@ proc lull::channel::body {args} {
                 lappend lines [format "iq%d  in  0  pulse(0 %g %g 0.1n 0.1n %g 1)" \
                     $index $current $start [expr {$width - 0.1e-9}]]
             }
+            incr index
+        }
+        foreach {amount time} [join $stray] {
+            set start [expr {[edge 0] + $time - $width / 2}]
+            lappend lines [format "iq%d  in  0  pulse(0 %g %g 0.1n 0.1n %g 1)" \
+                $index [expr {$amount * 1e-15 / $width}] $start [expr {$width - 0.1e-9}]]
             incr index
         }
         lappend lines "xdut  in vtph vtpl ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
@@ -530,7 +539,7 @@ proc lull::channel::capacitor_plates {circuits circuit net} {
 # less VREF, which is what the amplifier amplifies. The derivative of the
 # linearised signal crosses zero at the peak, which is found to well under
 # 1 ns on the flat top. Options: leak, the sensor leakage (A), and waves,
-# 1 to run on over 5.5 us and write the shaper and amplifier outputs as
+# 1 to run on over 8.5 us and write the shaper and amplifier outputs as
 # files NAME.shaper and NAME.output for the residue of the pulse shape.
 # The step is held to 2 ns either way, so the peak does not move with the
 # length of the run. A 20 ns limit put the peak 7 ns late at fast_hot.
@@ -539,7 +548,7 @@ proc lull::channel::tau {name args} {
     set leak [dict get $options leak]
     set waves [dict get $options waves]
     set hit 1e-6
-    set span [expr {$waves ? 5.5e-6 : 2.1e-6}]
+    set span [expr {$waves ? 8.5e-6 : 2.1e-6}]
     set dir [lull::sim::folder]
     set lines {}
     lappend lines "vvdd    vdd  0  dc \{vdd\}"
@@ -578,6 +587,21 @@ proc lull::channel::tau {name args} {
         dict set result output [file join $dir $name.output]
     }
     return $result
+}
+
+# The pulse that the reconstruction takes: the tau run with its waves, and
+# the two-pole pulse fitted to the amplifier output over 8 us, because the
+# next acquisition reads the tail that far out. Returns the tau run's dict
+# with taus (slow and fast constant), latency (the fitted pulse's start
+# after the hit) and fit (the whole fit).
+proc lull::channel::pulse {name args} {
+    set run [tau $name {*}$args waves 1]
+    set wave [lull::shape::read_wave [dict get $run output]]
+    set fit [lull::shape::fit $wave [dict get $run hit] 8e-6]
+    dict set run taus [list [dict get $fit slow] [dict get $fit fast]]
+    dict set run latency [dict get $fit latency]
+    dict set run fit $fit
+    return $run
 }
 
 # ---------------------------------------------------------------------------

@@ -11,8 +11,8 @@ namespace eval lull::model {
     variable iverilog iverilog
     variable vvp vvp
     # order of the scalar parameters in the file
-    variable scalars {csa_gain csa_rise csa_decay shaper_tau shaper_gain amp_gain
-                      amp_delay droop read_early common cinj}
+    variable scalars {csa_gain csa_rise csa_decay shaper_slow shaper_fast shaper_gain
+                      amp_gain latency droop read_early common cinj}
 }
 
 # ---------------------------------------------------------------------------

@@ -320,6 +320,35 @@ proc ::lull::noise::path_gain {run pedestal {sample 2}} {
     return $path
 }
 
+# Index of the offset (time from the hit to a sample, s) at which a CR-RC
+# pulse of peaking time tau is flattest, by its relative slope 1/t - 1/tau.
+# The path gain is read there, because a sample on the edge reads high.
+proc ::lull::noise::flattest {offsets tau} {
+    if {![IsFinite $tau] || $tau <= 0} {
+        return -code error -errorcode {LULL NOISE VALUE} \
+            "tau must be positive, got \"$tau\""
+    }
+    if {[catch {llength $offsets} count] || $count == 0} {
+        return -code error -errorcode {LULL NOISE VALUE} \
+            "no offsets: \"$offsets\""
+    }
+    set best ""
+    set index 0
+    foreach offset $offsets {
+        if {![IsFinite $offset] || $offset <= 0} {
+            return -code error -errorcode {LULL NOISE VALUE} \
+                "offset $index must be positive, got \"$offset\""
+        }
+        set slope [expr {abs(1.0 / $offset - 1.0 / $tau)}]
+        if {$best eq "" || $slope < $least} {
+            set best $index
+            set least $slope
+        }
+        incr index
+    }
+    return $best
+}
+
 # Refers the sample gain (V per electron at OUTP - OUTN) and the buffer
 # pair's integrated output noise (V rms at OUTP - OUTN) to amp_out, where
 # the spectrum is taken. Returns a dict of gain (V per electron) and buffer

@@ -29,12 +29,13 @@ module channel_model (
     // Typical-corner values of the block runs, used when no +params file is
     // given. A file given must name every parameter.
     real csa_gain     = 53.0e-3;    // V/fC, CSA step extrapolated to the hit
-    real csa_rise     = 3.0e-9;     // s, CSA rise time constant
-    real csa_decay    = 1.07e-6;    // s, CSA decay time constant
-    real shaper_tau   = 545e-9;     // s, peaking time of CSA and shaper
-    real shaper_gain  = 0.33;       // shaper peak over CSA step
+    real csa_rise     = 5.0e-9;     // s, CSA rise time constant
+    real csa_decay    = 1.08e-6;    // s, CSA decay time constant
+    real shaper_slow  = 800e-9;     // s, slower loaded pole of the shaper
+    real shaper_fast  = 400e-9;     // s, faster loaded pole of the shaper
+    real shaper_gain  = 0.37;       // shaper peak over CSA step
     real amp_gain     = 4.0;        // closed-loop gain
-    real amp_delay    = 5.0e-9;     // s, amplifier latency
+    real latency      = 6.0e-9;     // s, start of the amplifier's pulse after the hit
     real path [4][4];               // OUTP - OUTN in slot k over the level held in cell j
     real pedestal [4] = '{0.0, 0.0, 0.0, 0.0};    // V at OUTP - OUTN
     real droop        = 0.0;        // V/s at OUTP - OUTN in a readout slot
@@ -49,7 +50,7 @@ module channel_model (
         int          found;
         int          index;
         int          column;
-        logic [30:0] seen;
+        logic [31:0] seen;
         real         value;
         string       name;
         string       line;
@@ -64,14 +65,14 @@ module channel_model (
                 if (index < 0 || index > 3 || column < 0 || column > 3)
                     $fatal(1, "bad cell index in: %s", line);
                 path[index][column] = value;
-                seen[15 + 4 * index + column] = 1'b1;
+                seen[16 + 4 * index + column] = 1'b1;
                 continue;
             end
             found = $sscanf(line, "%s %d %f", name, index, value);
             if (name == "pedestal" && found == 3) begin
                 if (index < 0 || index > 3) $fatal(1, "bad cell index in: %s", line);
                 pedestal[index] = value;
-                seen[11 + index] = 1'b1;
+                seen[12 + index] = 1'b1;
                 continue;
             end
             found = $sscanf(line, "%s %f", name, value);
@@ -79,14 +80,15 @@ module channel_model (
             if      (name == "csa_gain")    begin csa_gain    = value; seen[0]  = 1'b1; end
             else if (name == "csa_rise")    begin csa_rise    = value; seen[1]  = 1'b1; end
             else if (name == "csa_decay")   begin csa_decay   = value; seen[2]  = 1'b1; end
-            else if (name == "shaper_tau")  begin shaper_tau  = value; seen[3]  = 1'b1; end
-            else if (name == "shaper_gain") begin shaper_gain = value; seen[4]  = 1'b1; end
-            else if (name == "amp_gain")    begin amp_gain    = value; seen[5]  = 1'b1; end
-            else if (name == "amp_delay")   begin amp_delay   = value; seen[6]  = 1'b1; end
-            else if (name == "droop")       begin droop       = value; seen[7]  = 1'b1; end
-            else if (name == "read_early")  begin read_early  = value; seen[8]  = 1'b1; end
-            else if (name == "common")      begin common      = value; seen[9]  = 1'b1; end
-            else if (name == "cinj")        begin cinj        = value; seen[10] = 1'b1; end
+            else if (name == "shaper_slow") begin shaper_slow = value; seen[3]  = 1'b1; end
+            else if (name == "shaper_fast") begin shaper_fast = value; seen[4]  = 1'b1; end
+            else if (name == "shaper_gain") begin shaper_gain = value; seen[5]  = 1'b1; end
+            else if (name == "amp_gain")    begin amp_gain    = value; seen[6]  = 1'b1; end
+            else if (name == "latency")     begin latency     = value; seen[7]  = 1'b1; end
+            else if (name == "droop")       begin droop       = value; seen[8]  = 1'b1; end
+            else if (name == "read_early")  begin read_early  = value; seen[9]  = 1'b1; end
+            else if (name == "common")      begin common      = value; seen[10] = 1'b1; end
+            else if (name == "cinj")        begin cinj        = value; seen[11] = 1'b1; end
             else $fatal(1, "unknown model parameter %s", name);
         end
         $fclose(handle);
@@ -170,18 +172,35 @@ module channel_model (
              * ($exp(-t / csa_decay) - $exp(-t / csa_rise));
     endfunction
 
-    // Shaper output for unit charge. The pole-zero network cancels the
-    // decay, so the CR-RC of equal time constants sees the rising step:
-    //   h(t) = e g (t / tau) exp(-t / tau)   convolved with the rise pole,
-    // which has the closed form below with k = 1/tau - 1/rise.
+    // Two-pole pulse u after its start, before scaling:
+    //   p(u) = (exp(-u / slow) - exp(-u / fast)) / (1/fast - 1/slow)
+    //        = u exp(-u / slow) (1 - exp(-z)) / z,   z = u (1/fast - 1/slow),
+    // the second form kept so that equal poles give u exp(-u / tau).
+    function automatic real two_pole(input real u);
+        real z;
+        real factor;
+        if (u <= 0.0) return 0.0;
+        z = u * (1.0 / shaper_fast - 1.0 / shaper_slow);
+        if (z < 1e-6 && z > -1e-6) factor = 1.0 - z / 2.0 + z * z / 6.0;
+        else                       factor = (1.0 - $exp(-z)) / z;
+        return u * $exp(-u / shaper_slow) * factor;
+    endfunction
+
+    // Peak time of p, slow fast ln(slow/fast) / (slow - fast), which tends
+    // to tau as the poles meet.
+    function automatic real peak_time();
+        real ratio;
+        ratio = shaper_slow / shaper_fast;
+        if (ratio < 1.000001 && ratio > 0.999999) return shaper_slow;
+        return shaper_slow * shaper_fast * $ln(ratio) / (shaper_slow - shaper_fast);
+    endfunction
+
+    // Shaper output for unit charge, t after the pulse starts. The
+    // pole-zero network cancels the CSA's decay, and the two loaded poles
+    // shape the step. The peak is the CSA step times the shaper's gain.
     function automatic real shaper_unit(input real t);
-        real k;
-        real crrc;
         if (t <= 0.0) return 0.0;
-        k = 1.0 / shaper_tau - 1.0 / csa_rise;
-        crrc = ($exp(-t / csa_rise) - $exp(-t / shaper_tau) * (1.0 + k * t))
-             / (csa_rise * shaper_tau * k * k);
-        return csa_gain * shaper_gain * $exp(1.0) * crrc;
+        return csa_gain * shaper_gain * two_pole(t) / two_pole(peak_time());
     endfunction
 
     // Signals above their rest level at time t (s), from every hit. No later
@@ -196,13 +215,13 @@ module channel_model (
     function automatic real amp_signal(input real t);
         real sum = 0.0;
         foreach (hit_times[i])
-            sum += hit_charges[i] * amp_gain * shaper_unit(t - amp_delay - hit_times[i]);
+            sum += hit_charges[i] * amp_gain * shaper_unit(t - latency - hit_times[i]);
         return sum;
     endfunction
 
     always @(posedge clk2) begin
         while (hit_times.size() > 0
-               && $realtime * 1e-9 - hit_times[0] > 40.0 * (shaper_tau + csa_decay)) begin
+               && $realtime * 1e-9 - hit_times[0] > 40.0 * (shaper_slow + csa_decay)) begin
             void'(hit_times.pop_front());
             void'(hit_charges.pop_front());
         end

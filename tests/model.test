@@ -70,31 +70,38 @@ test peak-zero {a zero transistor peak fails} -body {
 # Model against its own equations
 # ---------------------------------------------------------------------------
 
-# A model with a 1 ps rise, unit path gains, no crosstalk and no pedestal
-# holds
-# A (t/tau) exp(1 - t/tau) at each sample, with A the product of the CSA
-# step, the shaper's and the amplifier's gain and the charge, and t the time
-# from the hit plus the amplifier's latency to the sample. The cells open at
-# the digital clock edges, which lie at the middle of 1 ns edges, 0.5 ns
-# after the nominal instants.
+# A model with unit path gains, no crosstalk and no pedestal holds the
+# two-pole pulse A p(t) / p(tp) at each sample, with
+# p(t) = (exp(-t/slow) - exp(-t/fast)) / (1/fast - 1/slow), tp its peak
+# time, A the product of the CSA step, the shaper's and the amplifier's gain
+# and the charge, and t the time from the hit plus the latency to the
+# sample. The cells open at the digital clock edges, which lie at the middle
+# of 1 ns edges, 0.5 ns after the nominal instants.
 set folder [makeDirectory model_run]
 set env(SIGNOFF_DIR) $folder
 set parameters [dict create csa_gain 0.05 csa_rise 1e-12 csa_decay 1e-6 \
-    shaper_tau 500e-9 shaper_gain 0.3 amp_gain 4 amp_delay 5e-9 droop 0 \
-    read_early 10e-9 common 1.5 cinj 10e-15 \
+    shaper_slow 800e-9 shaper_fast 350e-9 shaper_gain 0.3 amp_gain 4 latency 8e-9 \
+    droop 0 read_early 10e-9 common 1.5 cinj 10e-15 \
     path {{1 0 0 0} {0 1 0 0} {0 0 1 0} {0 0 0 1}} pedestal {0 0 0 0}]
 set parameter_file [file join $folder known.params]
 lull::model::write_parameters $parameter_file $parameters
 
-proc expected {charge delay k} {
-    set t [expr {($k - 1) * 500e-9 + 0.5e-9 - $delay - 5e-9}]
+proc expected {charge delay k {slow 800e-9} {fast 350e-9} {latency 8e-9}} {
+    set t [expr {($k - 1) * 500e-9 + 0.5e-9 - $delay - $latency}]
     if {$t <= 0} {
         return 0.0
     }
-    expr {0.05 * 0.3 * 4 * $charge * ($t / 500e-9) * exp(1 - $t / 500e-9)}
+    if {$slow == $fast} {
+        set shape [expr {($t / $slow) * exp(1 - $t / $slow)}]
+    } else {
+        set peak [expr {$slow * $fast * log($slow / $fast) / ($slow - $fast)}]
+        set shape [expr {(exp(-$t / $slow) - exp(-$t / $fast))
+            / (exp(-$peak / $slow) - exp(-$peak / $fast))}]
+    }
+    expr {0.05 * 0.3 * 4 * $charge * $shape}
 }
 
-test model-known {4 fC at 218.75 ns after S1 gives the CR-RC pulse's samples} -body {
+test model-known {4 fC at 218.75 ns after S1 gives the two-pole pulse's samples} -body {
     lassign [lull::model::acquire known $parameter_file {{4 218.75e-9}}] samples
     set result {}
     foreach k {0 1 2 3} sample $samples {
@@ -102,6 +109,25 @@ test model-known {4 fC at 218.75 ns after S1 gives the CR-RC pulse's samples} -b
     }
     list $result [format %.4f [lindex $samples 2]]
 } -result [list {1 1 1 1} [format %.4f [expected 4 218.75e-9 2]]]
+
+test model-equal {equal poles give the CR-RC pulse of that time constant} -body {
+    set equal [dict replace $parameters shaper_slow 500e-9 shaper_fast 500e-9]
+    set file [file join $folder equal.params]
+    lull::model::write_parameters $file $equal
+    lassign [lull::model::acquire equal $file {{4 218.75e-9}}] samples
+    lmap k {0 1 2 3} sample $samples {
+        near $sample [expected 4 218.75e-9 $k 500e-9 500e-9] 1e-6
+    }
+} -result {1 1 1 1}
+
+test model-latency {the latency delays the pulse and leaves its peak} -body {
+    set late [dict replace $parameters latency 58e-9]
+    set file [file join $folder late.params]
+    lull::model::write_parameters $file $late
+    lassign [lull::model::acquire late $file {{4 168.75e-9}}] samples
+    lassign [lull::model::acquire known $parameter_file {{4 218.75e-9}}] reference
+    lmap sample $samples value $reference {near $sample $value 1e-6}
+} -result {1 1 1 1}
 
 test model-cells {path gains, crosstalk and pedestals reach their own cells} -body {
     set moved [dict replace $parameters \

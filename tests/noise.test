@@ -522,6 +522,26 @@ test path-2.7 "a gain that is not a positive number fails" -body {
     }
 } -result {{1 {gain must be positive, got "0"}} {1 {gain must be positive, got "-1e-5"}} {1 {gain must be positive, got ""}}}
 
+test path-3.1 "the offset nearest the peak is the flattest" -body {
+    list [::lull::noise::flattest {100e-9 400e-9 520e-9 700e-9} 545e-9] \
+         [::lull::noise::flattest {700e-9 520e-9 400e-9 100e-9} 545e-9]
+} -result {2 1}
+
+test path-3.2 "a late offset is flatter than an early one at the same distance" -body {
+    list [::lull::noise::flattest {445e-9 645e-9} 545e-9] \
+         [::lull::noise::flattest {645e-9 445e-9} 545e-9]
+} -result {1 0}
+
+test path-3.3 "every offset before the peak gives the latest" -body {
+    ::lull::noise::flattest {31.25e-9 156.25e-9 468.75e-9 281.25e-9} 545e-9
+} -result 2
+
+test path-3.4 "a missing, garbled or negative offset or tau fails" -body {
+    lmap case {{{} 545e-9} {{100e-9 late} 545e-9} {{100e-9 -5e-9} 545e-9} {{100e-9} 0} {{100e-9} tau}} {
+        catch {::lull::noise::flattest {*}$case}
+    }
+} -result {1 1 1 1 1}
+
 # ---------------------------------------------------------------------------
 # Covariance file and correlated draws
 # ---------------------------------------------------------------------------
