@@ -120,17 +120,24 @@ lull::sim::figure linear_range_fc [dict get $range charge]
 lull::sim::figure linear_range_mv [expr {1e3 * $limit}]
 lull::sim::figure linear_range_bounded [dict get $range bounded]
 
+# 0.5 fC at phase 1 in a later acquisition of a run, against the gain
+# fitted at 4 fC, with the tail of the earlier hit at its S0
+proc spoiled {label acquisition} {
+    global pedestals taus period latency gain idle
+    set result [lull::reconstruct::pulse [dict get $acquisition samples] $pedestals $taus \
+        $period -latency $latency]
+    set error [expr {[dict get $result amplitude] / (0.5 * $gain) - 1}]
+    lull::sim::figure ${label}_error_pct [expr {100 * $error}]
+    lull::sim::figure ${label}_pct [expr {100 * abs($error)}]
+    lull::sim::figure ${label}_time_error_ns [expr {1e9 * ([lull::channel::sample_time 1]
+        + [dict get $result time] - [lull::channel::hit_time 1])}]
+    lull::sim::figure ${label}_tail_mv [expr {1e3 * ([lindex [dict get $acquisition amplifier] 0]
+        - [lindex [dict get $idle amplifier] 0])}]
+}
+
 # Pile-up: 0.5 fC in the acquisition right after 10 fC, both at phase 1,
 # the second START taken at E9 with no reset in between.
-set result [lull::reconstruct::pulse [dict get $pileup samples] $pedestals $taus $period \
-    -latency $latency]
-set error [expr {[dict get $result amplitude] / (0.5 * $gain) - 1}]
-lull::sim::figure pileup_error_pct [expr {100 * $error}]
-lull::sim::figure pileup_pct [expr {100 * abs($error)}]
-lull::sim::figure pileup_time_error_ns [expr {1e9 * ([lull::channel::sample_time 1]
-    + [dict get $result time] - [lull::channel::hit_time 1])}]
-lull::sim::figure pileup_tail_mv [expr {1e3 * ([lindex [dict get $pileup amplifier] 0]
-    - [lindex [dict get $idle amplifier] 0])}]
+spoiled pileup $pileup
 
 # A 10 fC hit that no acquisition takes, 2.5 us before S0 of the second
 # acquisition of a run (at E5, as the readout of the first begins), then
@@ -140,15 +147,7 @@ set stray [expr {$second - 2.5e-6 - [lull::channel::edge 0]}]
 set run [lull::channel::acquire unacquired charge 0 stray [list [list 10 $stray]] \
     then {{charge 0.5 phase 1}}]
 set unacquired [lindex [dict get $run later] 0]
-set result [lull::reconstruct::pulse [dict get $unacquired samples] $pedestals $taus $period \
-    -latency $latency]
-set error [expr {[dict get $result amplitude] / (0.5 * $gain) - 1}]
-lull::sim::figure pileup_unacquired_error_pct [expr {100 * $error}]
-lull::sim::figure pileup_unacquired_pct [expr {100 * abs($error)}]
-lull::sim::figure pileup_unacquired_time_error_ns [expr {1e9 * ([lull::channel::sample_time 1]
-    + [dict get $result time] - [lull::channel::hit_time 1])}]
-lull::sim::figure pileup_unacquired_tail_mv [expr {1e3 * ([lindex [dict get $unacquired amplifier] 0]
-    - [lindex [dict get $idle amplifier] 0])}]
+spoiled pileup_unacquired $unacquired
 lappend taken [list [list 10 stray {}] [list 0.5 1 [dict get $unacquired samples]]]
 
 # Noise on the four samples at OUTP - OUTN, for the pile-up flag: the

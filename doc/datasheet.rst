@@ -10,7 +10,7 @@ on IHP SG13G2 built from sg13_hv devices for 3.0 to 3.6 V and -20 to 85 C.
 A folded-cascode charge amplifier (CSA) integrates the sensor's charge on a
 20 fF feedback capacitor, discharged by a 50 MOhm rhigh line over 16 driven
 shields. A passive pole-zero CR-RC shaper forms a pulse whose peaking time
-is 545 ns at typical, and a two-stage Miller amplifier of gain 4 drives four
+is 544 ns at typical, and a two-stage Miller amplifier of gain 4 drives four
 sample-and-hold cells clocked at 2 MHz. A multiplexer and a
 pseudo-differential source-follower buffer read the cells out against a
 reference cell that holds VREF. Pulse height and arrival time are
@@ -176,47 +176,80 @@ falling edge with CLK2 low, and takes START from the next CLK2 edge on.
 
 lib/reconstruct.tcl (package lull::reconstruct) reconstructs amplitude and
 time from the four samples of one acquisition, less the four pedestals of an
-acquisition without a hit. With a = exp(-T/tau), x = T/tau, T = 500 ns and
-pedestal-subtracted samples A0 to A3 it computes
+acquisition without a hit. The pole-zero network cancels the CSA's decay,
+and the shaper's two sections load each other, so the pulse at the
+amplifier output is that of two real poles with a slow and a fast time
+constant t_s and t_f. With a = exp(-T/t_s), b = exp(-T/t_f), c = sqrt(a b),
+T = 500 ns and pedestal-subtracted samples A0 to A3 it computes
 
 ::
 
-    I1  = (A2 - 2 a A1 + a^2 A0) / (x a)      I2   = (A3 - 2 a A2 + a^2 A1) / (x a)
-    eta = I2 / (a I1 + I2)                    time = t(S1) + eta T
-    peak = (I1 + I2 / a) exp(-eta x - 1)
+    D1 = A2 - (a + b) A1 + a b A0            D2 = A3 - (a + b) A2 + a b A1
+    p(t)  = (exp(-t/t_s) - exp(-t/t_f)) / (1/t_f - 1/t_s)
+    N1(d) = p(d T)                           N2(d) = p((1 + d) T) - (a + b) p(d T)
+    d from   D2 / (c D1 + D2) = N2(d) / (c N1(d) + N2(d))
+    eta  = 1 - d                             time = t(S1) + eta T - latency
+    peak = K p(t_p),  K = (c D1 + D2) / (c N1(d) + N2(d)),  t_p = t_s t_f ln(t_s/t_f) / (t_s - t_f)
 
-which is exact for an ideal CR-RC pulse of equal time constants tau that
-starts between S1 and S2. tau is the peaking time of the CSA and shaper
-measured at the same corner (the tau and model benches print it), and a hit
-with eta outside 0 to 1 by more than 0.02 is refused. The charge is the peak
-over the held-peak gain. Section 5 gives the gain and section 6 the
-reconstruction's noise. No trim is applied.
+which is exact for a pulse of that shape that starts between S1 and S2. Any
+earlier pulse of the same shape gives D1 = D2 = 0, so the tail of an earlier
+hit cancels. d is found by a Newton iteration that falls back on bisection,
+and a hit with eta outside 0 to 1 by more than 0.02 is refused. With t_s
+equal to t_f (or one time constant given) the solution is the CR-RC
+deconvolution of equal constants. The constants and the latency are those of
+the two-pole pulse fitted to the amplifier output over 8 us at the same
+corner (bench tau, table below), and the charge is the peak over the
+held-peak gain. Section 5 gives the gain and section 6 the reconstruction's
+noise. No trim is applied.
+
+The table gives the fitted pulse of the CI run of section 5 (bench tau,
+4 fC, the amplifier output with the schematic of the CSA, shaper and
+amplifier). The residue is the largest difference of the pulse from the
+fitted one over 8 us, a share of its peak, and the late residue the same
+from 4 us on, where the next acquisition reads the tail.
+
+=========  ========  ========  ===========  ============  =========  ============
+Corner     t_s (ns)  t_f (ns)  Latency (ns) Peaking (ns)  Residue %  Late residue %
+=========  ========  ========  ===========  ============  =========  ============
+typical    805.5     377.6     8.77         544.1         0.46       0.09
+slow_cold  1052.0    466.3     7.98         685.9         0.28       0.05
+fast_hot   592.0     289.7     10.18        412.3         0.69       0.10
+=========  ========  ========  ===========  ============  =========  ============
 
 .. code-block:: tcl
 
    package require lull::reconstruct
-   set result [lull::reconstruct::pulse $samples $pedestals 545e-9 500e-9 -limit 0.9]
-   dict get $result flag        ;# empty, or overflow
+   set result [lull::reconstruct::pulse $samples $pedestals {805.5e-9 377.6e-9} 500e-9 \
+       -latency 8.8e-9 -limit 1.33 -noise $covariance]
+   dict get $result flag        ;# empty, overflow or pileup
    dict get $result amplitude   ;# volts at OUTP - OUTN
    dict get $result time        ;# seconds after S1
 
-A clipped sample is reconstructed low and early (20 fC reads 18.4 % low and
-50 ns early at slow_cold), so pulse and deconvolve take the linear range of
-a pedestal-subtracted sample as -limit, in volts at OUTP - OUTN. A sample
+A clipped sample is reconstructed low (20 fC at phase 1 reads 21.0 % low
+at slow_cold), so pulse and deconvolve take the linear range of a
+pedestal-subtracted sample as -limit, in volts at OUTP - OUTN. A sample
 beyond it on either side of its pedestal gives a flag in place of amplitude
 and time. lull::reconstruct::series reconstructs acquisitions in the order
 taken and also flags the acquisition right after an overflow, because the
 clipped hit's tail still stands on it. The limit at each corner is the
-figure linear_range_mv of section 5, and the flags of a result are listed
-below.
+figure linear_range_mv of section 5.
 
-==============  =====================================  ==================
-flag            condition                              amplitude and time
-==============  =====================================  ==================
-(empty)         every sample within the limit          given
-overflow        a sample beyond the limit              absent
-after_overflow  the acquisition after an overflow      absent
-==============  =====================================  ==================
+A hit that was never acquired, for example one during a readout, cannot be
+corrected from its own samples, so the fitted pulse's residual at S0 and S1,
+where it is zero, is tested against the noise on those samples (-noise, the
+4 x 4 covariance of the noise on the pedestal-subtracted samples). The
+acquisition is flagged pileup when the residual exceeds 5 sigma
+(-threshold), a chi-square of 25 on two degrees of freedom. The flags of a
+result are listed below.
+
+==============  ==========================================  ==================
+flag            condition                                   amplitude and time
+==============  ==========================================  ==================
+(empty)         every sample within the limit               given
+overflow        a sample beyond the limit                   absent
+after_overflow  the acquisition after an overflow           absent
+pileup          residual at S0 and S1 beyond the threshold  given
+==============  ==========================================  ==================
 
 5 Electrical characteristics
 ============================
@@ -225,8 +258,8 @@ The table below gives every row of the sign-off table with its limit and
 its figure at the three corners, typical (tt, 3.3 V, 27 C), slow_cold (ss,
 3.0 V, -20 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case
 passives). Every figure comes from one run of ``signoff run
-signoff/channel.toml`` by .ci/run on a clean clone of revision ce2101b,
-which took 2104 s and 234.2 CPU-minutes on 8 cores. Every whole-channel
+signoff/channel.toml`` by .ci/run on a clean clone of revision e4b0d98,
+which took 926 s and 110.2 CPU-minutes on 8 cores. Every whole-channel
 bench starts from a state of steady operation, with the hold cells and the
 inner plates of their capacitors at the idle level. The sample-and-hold bank
 is simulated as drawn and extracted (capacitance only) in every
@@ -247,30 +280,30 @@ figure marked open stands in signoff/pending.
      - Bench
    * - function_typical
      - 3.6 to 4.4 fC
-     - 4.06
+     - 4.16
      - –
      - –
      - extracted bank
      - acquire
    * - function
      - 3.0 to 5.0 fC
-     - 4.06
-     - 4.00
-     - 3.98
+     - 4.16
+     - 4.09
+     - 4.09
      - extracted bank
      - acquire
    * - amplitude_error
      - 3 %
-     - 0.25
-     - 0.28
-     - 0.37
+     - 0.19
+     - 0.24
+     - 0.19
      - extracted bank
      - reconstruct
    * - arrival_time
      - 20 ns rms
-     - 4.22
-     - 2.91
-     - 4.20
+     - 1.73
+     - 2.08
+     - 2.21
      - extracted bank
      - reconstruct
    * - noise
@@ -289,16 +322,16 @@ figure marked open stands in signoff/pending.
      - pedestal
    * - ripple
      - 200 e
-     - 57.3
-     - 42.7
-     - 93.1
+     - 55.5
+     - 42.2
+     - 87.4
      - extracted bank
      - ripple
    * - test_steps
      - 15 ns
-     - 0.97
-     - 1.06
-     - 1.53
+     - 0.75
+     - 0.49
+     - 0.98
      - extracted bank
      - testmode
    * - test_monotonic
@@ -317,9 +350,9 @@ figure marked open stands in signoff/pending.
      - acquire
    * - csa_stability
      - 60 deg at least
-     - 62.3
+     - 62.4
      - 63.1
-     - 63.4
+     - 63.5
      - schematic
      - csa_loop
    * - amp_stability
@@ -338,16 +371,16 @@ figure marked open stands in signoff/pending.
      - vref_loop
    * - startup
      - 20 us
-     - 6.26
-     - 8.68
-     - 8.24
+     - 4.78
+     - 7.81
+     - 10.50
      - extracted bank
      - powerup
    * - model_agreement
      - 3 %
-     - 0.15
-     - 0.14
-     - 0.03
+     - 0.13
+     - 0.12
+     - 0.08
      - model against extracted bank
      - model
    * - logic_bench
@@ -387,36 +420,43 @@ figure marked open stands in signoff/pending.
      - flow
    * - start_state_mv
      - 0.2 mV
-     - 0.118
-     - 0.105
-     - 0.142
+     - 0.085
+     - 0.101
+     - 0.143
      - extracted bank
      - acquire
    * - pedestal_spread_corners
      - 2 mV
      - –
-     - 0.41
-     - 0.20
+     - 0.40
+     - 0.21
      - extracted bank, no mismatch
      - pedestal
    * - pileup
      - 3 %
-     - 3.77 (open)
-     - 9.57 (open)
-     - 0.46
+     - 0.61
+     - 0.62
+     - 0.05
+     - extracted bank
+     - reconstruct
+   * - pileup_unacquired
+     - 3 %
+     - 1.23
+     - 0.51
+     - 1.02
      - extracted bank
      - reconstruct
    * - leakage_amplitude
      - 3 %
-     - 0.14
-     - 20.80 (open)
-     - 0.34
+     - 0.10
+     - 30.40 (open)
+     - 0.20
      - extracted bank
      - leakage
    * - linear_range_fc
      - 12 fC at least
      - 20.0
-     - 14.3
+     - 14.0
      - 20.0
      - extracted bank
      - reconstruct
@@ -429,35 +469,28 @@ figure marked open stands in signoff/pending.
      - reconstruct
    * - csa_stability_small_sensor
      - 60 deg at least
-     - 57.3 (open)
-     - 58.9 (open)
-     - 56.4 (open)
+     - 57.4 (open)
+     - 59.0 (open)
+     - 56.5 (open)
      - schematic
      - csa_loop
-   * - model_agreement_slow_cold
-     - 3 %
-     - –
-     - 0.14
-     - –
-     - model against extracted bank
-     - model
    * - peaking_time
      - 400 ns at least
      - 544
-     - 688
+     - 686
      - 412
      - schematic
      - tau
    * - pulse_residue
-     - 5 %
-     - 2.48
-     - 1.67
-     - 4.06
+     - 1 %
+     - 0.46
+     - 0.28
+     - 0.69
      - schematic
      - tau
    * - csa_exponential
      - 2 %
-     - 2.39 (open)
+     - 2.38 (open)
      - 1.76
      - 3.46 (open)
      - schematic
@@ -486,11 +519,13 @@ figure marked open stands in signoff/pending.
 
 The rows from start_state_mv down are the project's own. The held-peak
 gain (OUTP - OUTN, reconstructed peak over charge, fitted at 4 fC by the
-reconstruct bench) is 68.2 mV/fC at typical, the datasheet gain of the
-function rows, 67.3 mV/fC at slow_cold and 66.8 mV/fC at fast_hot. Stretch
-rows gate nothing. The arrival-time stretch row (8 ns) is met with 4.22 ns
-at typical, the worst corner, and the noise stretch row (150 e) is not,
-with 230.2 e.
+reconstruct bench) is 69.9 mV/fC at typical, 68.7 mV/fC at slow_cold and
+68.8 mV/fC at fast_hot. The function rows of this run divide by the former
+datasheet gain, 67.2 mV/fC, and read 4.16 fC at typical. The gain at
+typical, 69.9 mV/fC, is now the datasheet gain (lib/gain.tcl), with which
+the same samples read 4.00 fC. Stretch rows gate nothing. The arrival-time
+stretch row (8 ns) is met with 2.21 ns at fast_hot, the worst corner, and
+the noise stretch row (150 e) is not, with 230.2 e.
 
 The charge range at each corner is the linear range of the reconstruct
 bench: 0.5 fC up to the charge read within 3 %, found on a ladder of 10, 14
@@ -504,24 +539,31 @@ other. The table below gives both, and a range of 20 fC means at least
 =========  ===============================  ==================
 Corner     Linear range, phase 1 / 5 (fC)   Overflow limit (mV)
 =========  ===============================  ==================
-typical    20 or more / 20 or more          1334
-slow_cold  14.7 / 14.3                      928
-fast_hot   20 or more / 20 or more          1334
+typical    20 or more / 20 or more          1364
+slow_cold  14.4 / 14.0                      934
+fast_hot   20 or more / 20 or more          1370
 =========  ===============================  ==================
 
-Row flag_errors counts the wrong flags over the reconstruct bench's 23
+Row flag_errors counts the wrong flags over the reconstruct bench's 25
 acquisitions, each hit against the range of its own phase. A hit beyond
 the range must be flagged overflow and the acquisition after it flagged
-too, and nothing else may be flagged. At slow_cold both 20 fC hits are
-flagged overflow and the 0.5 fC acquisition after the first is flagged
-after_overflow, and no other flag is raised at any corner.
+too. An acquisition after an earlier hit of its run must be flagged pileup
+if it reads more than 3 % off, and may be flagged if it reads within 3 %.
+Nothing else may be flagged. At slow_cold both 20 fC hits are flagged
+overflow and the 0.5 fC acquisition after the first is flagged
+after_overflow. The 0.5 fC acquisition after a hit never acquired is flagged
+pileup at every corner, and the one after 10 fC at typical and slow_cold,
+where the tail stands 22 and 61 mV above the baseline at S0 (4.8 mV at
+fast_hot). Each of these reads within 1.3 %, and no isolated hit is flagged.
 
 Steady operation is judged by its own rows. The acquisition after a 10 fC
-hit carries that pulse's tail, so 0.5 fC read there is 3.8 % low at typical
-and 9.6 % low at slow_cold (row pileup, open). With 5 nA of sensor leakage
-the amplifier output rests at 1.63 V at slow_cold against 1.10 V with 1 nA,
-and 10 fC then reads 20.8 % low (row leakage_amplitude, open). Every row but these two holds
-at the sensor model's 1 nA, and the noise row is given there.
+hit carries that pulse's tail, and the reconstruction's kernel cancels it,
+so 0.5 fC read there is 0.61, 0.62 and 0.05 % off (row pileup), and 0.5 fC
+2.5 us after a 10 fC hit that no acquisition took is 1.23, 0.51 and 1.02 %
+off (row pileup_unacquired). With 5 nA of sensor leakage the amplifier
+output rests at 1.71 V at slow_cold, and 10 fC then reads 30.4 % low (row
+leakage_amplitude, open). Every row but that one holds at the sensor
+model's 1 nA, and the noise row is given there.
 
 6 Noise estimate
 ================
@@ -546,8 +588,8 @@ sample on the pulse's steep edge reads the path high.
 
 The worst phase is phase 5, 230.2 e, and phase 0 gives 203.3 e. The
 contributions at phase 5, through the same covariance and weights, are given
-below (noise bench, CI run of section 5). They add in quadrature to the
-bench's figure.
+below (noise bench, CI run of section 5, weights of the two-pole
+reconstruction of section 4). They add in quadrature to the bench's figure.
 
 .. list-table::
    :header-rows: 1
@@ -556,27 +598,27 @@ bench's figure.
    * - Source
      - Electrons rms, phase 5
    * - Rf line, 16 segments
-     - 199.4
+     - 199.7
    * - Sensor leakage, 1 nA
      - 71.1
    * - Amplifier
-     - 56.5
+     - 55.3
    * - CSA input device
-     - 34.1
+     - 34.2
    * - Shaper
-     - 34.0
+     - 33.5
    * - VREF buffer
      - 29.2
    * - CSA folding source
-     - 27.7
+     - 27.8
    * - CSA, other devices
-     - 25.0
+     - 25.1
    * - Output buffer
-     - 16.2
+     - 15.9
    * - Bias
-     - 10.3
+     - 10.5
    * - kT/C, hold and reference
-     - 8.7
+     - 8.5
    * - Shield divider
      - 3.4
    * - Total
@@ -604,15 +646,18 @@ from the sensor input or from the injection switch, gives
 ::
 
     CSA         v_csa(t) = Q G_csa tau_f / (tau_f - tau_r) (exp(-t'/tau_f) - exp(-t'/tau_r)),  t' = t - t0
-    shaper      v_sh(t)  = Q G_csa g_sh e h(t'),  h = (t/tau) exp(-t/tau) convolved with the rise pole tau_r
-    amplifier   v_amp(t) = G_amp v_sh(t - d_amp)
+    shaper      v_sh(t)  = Q G_csa g_sh p(t'') / p(t_p),  t'' = t - t0 - L
+                p(t) = (exp(-t/t_s) - exp(-t/t_f)) / (1/t_f - 1/t_s),  t_p = t_s t_f ln(t_s/t_f) / (t_s - t_f)
+    amplifier   v_amp(t) = G_amp v_sh(t)
     cell k      H_k      = v_amp at the falling edge of the sequencer's own trk[k]
     slot k      OUTP - OUTN = P_k + sum_j M_kj H_j + droop (t - t_read)
 
-The pole-zero network is taken as ideal, so the CR-RC sees the CSA's rising
-step and the decay appears at the CSA output only. The injection switch
-puts Cinj (VTPH - VTPL) on the input when it falls to VTPL and takes it
-back when it returns. OUTP - OUTN is zero while the buses are reset or no
+The pole-zero network is taken as ideal, so the shaper sees the CSA's step
+and the decay appears at the CSA output only. The shaper's pulse is the
+two-pole pulse fitted to the amplifier output of a block run, and L is its
+latency after the hit, which holds the CSA's rise and the amplifier's delay. The
+injection switch puts Cinj (VTPH - VTPL) on the input when it falls to VTPL
+and takes it back when it returns. OUTP - OUTN is zero while the buses are reset or no
 cell is connected, and t_read is 10 ns before the end of the slot, where the
 benches read. M is the readout path. Its diagonal holds each cell's path
 gain, and the other terms are the crosstalk through the buses. Before the
@@ -642,7 +687,7 @@ run of section 5.
      - mV/fC
      - CSA with the shaper as load, 4 fC, exponential fit from 20 ns to 2 us extrapolated to the hit
      - 46.27
-     - 42.49
+     - 42.48
      - 50.68
    * - tau_r, CSA rise
      - ns
@@ -656,54 +701,60 @@ run of section 5.
      - 1.084
      - 1.641
      - 0.649
-   * - tau, peaking time
+   * - t_s, slow pole
      - ns
-     - CSA and shaper with the amplifier as load, 4 fC, peak of the shaper output
-     - 544.5
-     - 687.9
-     - 412.3
+     - CSA, shaper and amplifier with 1 pF load, 4 fC, two-pole pulse fitted to the amplifier output over 8 us
+     - 805.5
+     - 1052.0
+     - 592.0
+   * - t_f, fast pole
+     - ns
+     - same fit
+     - 377.6
+     - 466.3
+     - 289.7
+   * - L, latency
+     - ns
+     - same fit, its start after the hit
+     - 8.77
+     - 7.98
+     - 10.18
    * - g_sh, shaper gain
      - –
      - same run, shaper peak over G_csa Q
-     - 0.395
-     - 0.422
-     - 0.355
+     - 0.404
+     - 0.431
+     - 0.365
    * - G_amp, amplifier gain
      - –
      - amplifier with 1 pF load, 50 mV ramp from the shaper's rest level
      - 3.994
      - 3.994
      - 3.998
-   * - d_amp, amplifier latency
-     - ns
-     - same run, lag behind the ramp
-     - 4.03
-     - 4.09
-     - 4.06
    * - M_kk, path gain
      - –
      - readout path alone, one run a cell moved 0.25 V
-     - 0.9340 to 0.9347
-     - 0.9385 to 0.9388
-     - 0.9276 to 0.9290
+     - 0.9342 to 0.9344
+     - 0.9383 to 0.9385
+     - 0.9275 to 0.9289
    * - M_kj, cell read earlier
      - %
      - same runs
-     - -0.004 to 0.013
-     - -0.002 to 0.011
-     - 0.012 to 0.045
+     - -0.004 to 0.012
+     - -0.003 to 0.014
+     - 0.019 to 0.037
    * - M_kj, cell read later
      - %
      - same runs
-     - -0.021 to 0.032
-     - -0.002 to 0.004
-     - -0.016 to 0.000
+     - 0.000 to 0.049
+     - 0.000 to 0.012
+     - -0.023 to 0.000
    * - P_k, pedestals
      - mV
      - readout path alone at the amplifier's rest level
-     - 78.6 to 79.1
-     - 124.9 to 125.6
-     - 19.4 to 19.7
+     - 87.4 to 87.9
+     - 139.8 to 140.5
+     - 22.3 to 22.6
    * - droop
      - mV/us
      - readout runs, slope over the last 200 ns of the slot
@@ -722,21 +773,25 @@ run of section 5.
 
 The model bench writes these parameters into its run folder, runs the model
 for 4 fC at phase 3, runs the whole channel for the same hit, and
-reconstructs both with lib/reconstruct.tcl, with the same tau and each with
-its own pedestals. model_agreement is the difference of the two peaks as a
-percentage of the transistors'. It is 0.15% at typical, 0.14% at
-slow_cold and 0.03% at fast_hot, with the model low at each (section 5).
-The planted fault of the shaper's integrating resistor drawn 600 um long
-instead of 1600 um moves the model's peaking time and fails the row at
-slow_cold, the corner at which sign-off plants it (row
-model_agreement_slow_cold).
+reconstructs both with lib/reconstruct.tcl, with the same time constants
+and each with its own pedestals. model_agreement is the difference of the
+two peaks as a percentage of the transistors'. It is 0.13% at typical,
+0.12% at slow_cold and 0.08% at fast_hot, with the model low at each
+(section 5). The amplifier's own delay (4.0 to 4.1 ns in its ramp run) is
+printed and no longer used, because the fitted latency holds it. The
+planted fault of the shaper's pole-zero resistor drawn 9.5 um long instead
+of 49.5 um moves the model's pulse with it (peaking time 686 to 861 ns at
+slow_cold), so the model still agrees, and the fault fails pulse_residue,
+the pulse's departure from the two-pole pulse that the model and the
+reconstruction take.
 
 7.4 Long records
 ----------------
 
 The records below ran through the model with ``make records`` at revision
-2c87869, with the parameters of the model bench at typical. They are too
-long for CI and gate nothing.
+2c87869, with the parameters of the model bench at typical and the
+reconstruction of equal time constants of that revision. They are too long
+for CI, gate nothing, and have not been run with the two-pole pulse.
 
 .. list-table::
    :header-rows: 1
@@ -848,32 +903,34 @@ The noise estimate against the hit's delay after S1 at slow_cold and 85 C
 
 The binding rows of the specification are met at every corner in the run
 of section 5. The channel's configuration ends in SIGNOFF OPEN, because the
-four project rows below stand in signoff/pending, and the bank's ends in
+three project rows below stand in signoff/pending, and the bank's ends in
 SIGNOFF PASS.
 
-* pileup: 0.5 fC read in the acquisition right after 10 fC is 3.8 % low at
-  typical and 9.6 % low at slow_cold. The first pulse departs from the
-  reconstruction's pulse 4 to 8 us after the hit, and no remedy is built
-  yet. The same pole-zero setting leaves an idle acquisition 13.5 us after
-  a 10 fC hit about 0.6 mV low at slow_cold (design notes, note 10.2).
-* leakage_amplitude: with 5 nA of leakage 10 fC reads 20.8 % low at
+* leakage_amplitude: with 5 nA of leakage 10 fC reads 30.4 % low at
   slow_cold, where the leakage's DC path lifts the amplifier output to
-  1.63 V and the buffer runs out of range.
+  1.71 V and the buffer runs out of range. The pole-zero network now matches
+  the CSA's decay and passes 0.59 of the CSA's DC level where it passed 0.54,
+  which took the figure from 20.8 %.
 * csa_stability_small_sensor: with a 100 fF sensor and VREF from the bias
-  block the CSA loop keeps 56.4 to 58.9 degrees against 60.
+  block the CSA loop keeps 56.5 to 59.0 degrees against 60.
 * csa_exponential: with VREF from the bias block the CSA step deviates up to
   3.46 % from one exponential against 2 %, because VREF moves with the
   shield divider's current.
-* The whole of .ci/run took 234.2 CPU-minutes in the run of section 5
-  against the project's budget of 120 (design notes, note 10.5).
+* The whole of .ci/run took 110.2 CPU-minutes in the run of section 5,
+  within the project's budget of 120, but 234.2 CPU-minutes for an earlier
+  revision on another machine, so the budget stays listed (design notes,
+  note 11.7).
+* An idle acquisition 13.5 us after a 10 fC hit reads 0.36 to 0.39 mV low at
+  slow_cold (design notes, note 11.6), about 1.1 % of 0.5 fC.
 * The noise stretch row (150 e) is missed with 230.2 e. The thermal noise of
-  the Rf line alone gives 199.4 e at the worst phase, so the stretch row
+  the Rf line alone gives 199.7 e at the worst phase, so the stretch row
   needs a different feedback element, not a smaller correction. The limit
   of 250 e is met with 7.9% of margin.
 * The model is linear. It has no saturation, so its linearity record checks
   the reconstruction and not the circuit. Its pole-zero cancellation is
-  ideal, and faults that keep the pulse close to a CR-RC shape are followed
-  by the model rather than caught by it (design notes, section 8.3).
+  ideal, and it takes the two-pole pulse fitted to a block run, so faults
+  that keep the pulse close to a two-pole shape are followed by the model
+  rather than caught by it (design notes, notes 8.3 and 11.5).
 * The hold slack of the sequencer is 0.096 ns at the fast library, met but
   small. The flow's own LVS and a KLayout DRC of the sequencer's routed
   layout were not run, because the flow's ``make lvs`` fails as installed

@@ -1375,3 +1375,181 @@ same. It was dropped. A 10 ns step limit in the acquisitions gave about 10
 % less CPU in one hit run, with samples within 0.07 mV, and is not taken,
 because the 5 ns limit was set for stalls of the pedestal bench's mismatch
 samples and no run of all benches has shown the wider limit safe.
+
+11 Pulse shape and pile-up
+==========================
+
+11.1 Pole-zero network matched to the decay
+-------------------------------------------
+
+Rpz Cd was 1.25 times the CSA's decay, which left two tails of opposite
+sign, and the reconstruction assumed equal poles where the loaded shaper
+has two unequal ones (0.85 and 0.38 us at typical). 0.5 fC in the
+acquisition after 10 fC read 3.77, 9.57 and 0.46 % off at typical,
+slow_cold and fast_hot (CI run of revision afb8c60). Rpz is now 49.5 um of
+rhigh, which with Cd of 67 um square gives 1.083, 1.656 and 0.639 us at the
+three corners (an operating point of the two devices), against a CSA decay
+of 1.083, 1.640 and 0.649 us (bench csa_step, same CI run). The match holds
+within 1.5 % at every corner, because Rpz follows Rf and Cd follows Cf.
+
+With Rpz Cd fixed at the decay, the DC gain of the CR section, Rd over
+Rpz + Rd, equals its loaded time constant over the decay, so the peaking
+time, the pulse's gain and the DC gain that passes the leakage's offset
+cannot be set apart. Three settings of Rd and Ri were run on scratch copies
+of revision 3dde70c (bench tau at the three corners, noise at slow_cold and
+85 C, powerup at slow_cold and fast_hot, and reconstruct at slow_cold for
+the second). The table below gives their figures.
+
+================================  =========  =========  =========
+Figure                            A          B          C
+================================  =========  =========  =========
+Rd, Ri (rppd, um)                 450, 1550  364, 1700  405, 1620
+DC gain of the CR section         0.59       0.54       0.56
+peaking time, fast_hot (ns)       412        419        416
+gain at the shaper, typical       18.7       17.1       17.9
+noise at slow_cold, 85 C (e)      230.2      231.9      231.0
+start-up, fast_hot (us)           10.50      3.15       9.54
+start-up, slow_cold (us)          7.81       7.80       7.81
+linear range, slow_cold (fC)      14.02      14.70      not run
+================================  =========  =========  =========
+
+Setting A is built. It keeps the noise at the figure before the change
+(230.2 e) and the peaking times of before (544, 686 and 412 ns). It costs
+start-up at fast_hot, 8.24 us before and 10.50 us after against the row's
+20 us: after the reset the CSA output still creeps up by about 1.2 mV over
+tens of microseconds, the CR section now passes it with more DC gain and
+without the undershoot of the former setting, and the amplifier output dips
+2.1 mV below its final level at 18 us before it creeps back. It also costs
+linear range at slow_cold, 14.30 fC before and 14.02 fC after against the
+row's 12 fC, because the leakage's offset at the amplifier output rises with
+the DC gain. Setting B keeps both but takes the noise 1.7 e higher. Holding
+the CSA output against the leakage at its source removes the offset that
+both costs come from.
+
+11.2 Two-pole reconstruction and the chain's latency
+----------------------------------------------------
+
+The tau bench now fits p(t) = (exp(-t/ts) - exp(-t/tf)) / (1/tf - 1/ts),
+started at the hit plus a latency, to the amplifier output over 8 us
+(lib/shape.tcl, Levenberg-Marquardt weighted by each point's time step).
+Every bench takes both constants and the latency from that fit at its own
+corner. lull::reconstruct uses the kernel A(k+1) - (a + b) A(k) + a b A(k-1)
+with a = exp(-T/ts) and b = exp(-T/tf), which cancels any earlier pulse of
+that shape exactly, solves for the arrival time from the ratio of the first
+two deconvolved values, and takes the latency off the time. With a single
+time constant it gives the former CR-RC results.
+
+The table below gives the rows of hits in a row and of time before and
+after, from the CI runs of revisions afb8c60 (Rpz Cd 1.25 times the decay,
+equal-pole kernel) and e4b0d98 (matched pole-zero, two-pole kernel and
+latency), at typical, slow_cold and fast_hot.
+
+==========================  ====================  ====================
+Row                         afb8c60               e4b0d98
+==========================  ====================  ====================
+pileup, %                   3.77 / 9.57 / 0.46    0.61 / 0.62 / 0.05
+pileup_unacquired, %        not run               1.23 / 0.51 / 1.02
+arrival_time, ns rms        4.22 / 2.91 / 4.20    1.73 / 2.08 / 2.21
+amplitude_error, %          0.25 / 0.28 / 0.37    0.19 / 0.24 / 0.19
+linear_range_fc, fC         20 / 14.30 / 20       20 / 14.02 / 20
+pulse_residue, %            2.48 / 1.67 / 4.06    0.46 / 0.28 / 0.69
+==========================  ====================  ====================
+
+pulse_residue compared the shaper output with the CR-RC pulse of the
+peaking time over 5 us before, and compares the amplifier output with the
+fitted two-pole pulse over 8 us now, against 1 % where it was 5 %. The time
+error is now -1.3 to -3.2 ns at every phase, nearly constant, and the
+latency that comes off it is 8.8, 8.0 and 10.2 ns. The fit leaves 0.06, 0.03
+and 0.08 % rms, and the residue from 4 us on is under 0.10 % of the peak at
+every corner.
+
+11.3 Hits never acquired
+------------------------
+
+A hit during a readout is never sampled, yet its tail stands on the next
+acquisition. The reconstruct bench now runs an idle acquisition with 10 fC
+at E5, as its readout begins, and 0.5 fC at phase 1 in the next acquisition,
+whose S0 comes 2.5 us after the first hit. The row pileup_unacquired judges
+it at 3 %. The tail stands 120, 223 and 43 mV above the baseline at that S0,
+and the kernel cancels it to 1.23, 0.51 and 1.02 % of the 0.5 fC hit.
+
+11.4 Pile-up flag
+-----------------
+
+The acquisition that an earlier pulse spoils must be flagged, because a hit
+that was never acquired cannot be corrected from its own samples. The
+fitted pulse is zero at S0 and S1, so the residual there is tested against
+the noise on those two samples, and the acquisition is flagged pileup when
+it exceeds 5 sigma (a chi-square of 25 on two degrees of freedom, about
+4e-6 for noise alone). The reconstruct bench takes the 4 x 4 covariance at
+its own corner from .noise of the signal path and kT/C, through the readout
+path's gain, as the noise bench does. The samples carry 2.45, 2.24 and
+2.67 mV rms at typical, slow_cold and fast_hot. In the CI run of revision
+e4b0d98 the flag marks the acquisition after the hit never acquired at
+every corner, and the one after 10 fC at typical and slow_cold, where the
+tail stands 22 and 61 mV at S0 (4.8 mV at fast_hot). All of these read
+within 1.3 %, so none was required, and no isolated hit was flagged
+(flag_errors 0). The tests add seeded noise
+of a stand-in covariance (0.9 mV with a correlation of 0.8 between
+neighbours and 0.3 mV of white noise) to isolated hits of 30 and 600 mV at
+eight phases, 2400 draws each, and count no false flag. At 30 mV the
+existing check that eta lies within 0.02 of 0 to 1 refuses 23 of the draws
+at phases 0 and 1 as no hit, before the flag is reached.
+
+11.5 Model and planted fault
+----------------------------
+
+The model takes the fitted two-pole pulse, scaled to the CSA step times the
+shaper's gain, and the fitted latency in place of the CR-RC pulse of one
+time constant convolved with the CSA's rise and the amplifier's delay. The
+planted shaper fault dropped a digit of Ri, which now only moves both
+fitted constants, and the model followed it. It now drops a digit of Rpz
+(9.5 um for 49.5 um), which leaves the CSA's decay in the pulse as a slow
+tail. The model still agrees with the transistors (0.12 % at slow_cold on a
+scratch copy) because it takes the same pulse, but pulse_residue reads 2.08,
+2.29 and 1.41 % at the three corners against its 1 % and fails. The row
+model_agreement_slow_cold, which existed for the former fault, is gone.
+
+11.6 Idle level after a large hit
+---------------------------------
+
+The scratch bench of note 10.2, run again at slow_cold on revision e4b0d98,
+gives -0.39 to -0.36 mV in the third idle acquisition after 10 fC (S0
+13.5 us after the hit), against -0.64 to -0.46 mV before the pole-zero
+change. The second idle acquisition (S0 9 us after the hit) reads +0.77 to
++0.05 mV. What is left is not traced further.
+
+11.7 CPU time of sign-off
+-------------------------
+
+The whole of .ci/run on a clean clone of revision e4b0d98 took 926 s and
+110.2 CPU-minutes on this machine's 8 cores, and on revision afb8c60, the
+circuits of section 10, 1205 s and 118.1 CPU-minutes. The table below gives
+each command bench's CPU time as make check printed it in the two runs.
+
+===========  ======  ==================  ==================
+Bench        Points  e4b0d98, CPU-min    afb8c60, CPU-min
+===========  ======  ==================  ==================
+reconstruct  3       30.51               32.09
+ripple       3       19.48               22.49
+pedestal     22      14.89               14.98
+testmode     3       11.11               12.72
+leakage      3       10.49               9.44
+model        3       9.15                8.78
+acquire      3       4.31                4.84
+noise        1       3.51                3.66
+flow         1       1.28                1.30
+powerup      3       1.10                1.37
+tau          3       0.46                0.28
+logic        1       0.06                0.06
+===========  ======  ==================  ==================
+
+The reconstruct bench gained a run of two acquisitions a corner for the hit
+never acquired and a .noise run for the flag, and the tau run goes on to
+8.5 us, yet the bench took less CPU than before. The two runs differ by up
+to 15 % on benches that this revision leaves alone (testmode, ripple), so
+the difference is mostly the machine's load. The planted faults took 17 s
+where they took 164 s, because the shaper's fault now reruns the tau bench
+where it reran the model bench. The same benches took 234.2 CPU-minutes for
+revision ce2101b on the machine of an earlier session (note 10.5).
+

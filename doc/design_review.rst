@@ -459,11 +459,14 @@ test that covers it, or the pending row where the fix is not made yet.
        typical and -10.7 % at slow_cold. Rpz Cd is 1.25 times the CSA's
        decay, and the loaded shaper poles are unequal.
      - serious
-     - Rpz Cd equal to the decay with a reconstruction that takes both
-       loaded time constants, and a pile-up flag from the residual of the
-       four samples (corrected by S8). Not made yet.
-     - project row pileup, pending; a row pileup_unacquired comes with the
-       fix
+     - Rpz Cd equal to the decay at every corner (Rpz 49.5 um of rhigh),
+       a reconstruction with both loaded time constants and the latency of
+       the two-pole pulse fitted at the same corner, and a pile-up flag from
+       the residual at S0 and S1 against the same-corner noise (design
+       notes, notes 11.1 to 11.4). In the CI run of revision e4b0d98 the two
+       cases read 0.61, 0.62 and 0.05 % and 1.23, 0.51 and 1.02 %.
+     - project rows pileup and pileup_unacquired, flag_errors, and
+       pulse_residue; tests 19.x to 38.x in tests/reconstruct.test
    * - S2
      - A canceller that carries the whole leakage adds 0.71 to 1.46 times
        2qI at 5 nA and 2.1 to 5.9 times at 1 nA, which takes the noise row
@@ -534,8 +537,8 @@ test that covers it, or the pending row where the fix is not made yet.
        named now name the runs that made them, and the CPU figures are
        those of one CI run with the spread between runs. The late idle
        offset is the shaper's undershoot after the CSA's decay (design
-       notes, note 10.2), which the pole-zero repair of S1 is meant to
-       remove.
+       notes, note 10.2). With the pole-zero repair of S1 it reads 0.36
+       to 0.39 mV low (note 11.6), and the rest is not traced.
      - tests path-1.1 to path-2.7 in tests/noise.test, each mutation
        failing three; the CPU time printed by .ci/run
 
@@ -546,8 +549,8 @@ The plan's answers to section 8 were reviewed in one pass from the
 specification, the plan and section 8 alone, with a closed-form model of the
 two-pole pulse that reproduced the measured +2.4 and +6.3 %. The findings
 are those of the design review of the plan, section 7, numbered S8 to S12
-here. None of their fixes is made yet, and the rows that they bear on
-stand in signoff/pending.
+here. The fixes of S8 and S12 are made, and the rows that the others bear
+on stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -564,11 +567,13 @@ stand in signoff/pending.
        after 10 fC reads +3.6 % at slow_cold, and 4 fC gives 16.6 ns rms at
        fast_hot.
      - serious
-     - Rpz about 214 kOhm with 5 pF, and a reconstruction with both loaded
-       time constants measured at the same corner, landed together. On the
-       transistor pulses this gave +0.79 and +1.14 % at typical and
-       slow_cold.
-     - project row pileup, pending, and pileup_unacquired with the fix
+     - Rpz Cd equal to the decay, and a reconstruction with both loaded
+       time constants measured at the same corner, landed together. Cd is
+       kept at 6.7 pF and Rpz is 161 kOhm at typical, because Cd 5 pF with
+       the proposed Ci peaks under 400 ns at fast_hot. The peaking time
+       stays 544, 686 and 412 ns.
+     - project rows pileup (0.61, 0.62 and 0.05 %) and pileup_unacquired
+       (1.23, 0.51 and 1.02 %), CI run of revision e4b0d98
    * - S9
      - A leakage loop takes the signal's mean current for leakage. 4 fC
        hits at 5 kHz lower the baseline 1.0 and 1.4 mV at typical and
@@ -601,6 +606,9 @@ stand in signoff/pending.
        peak at about 392 ns at fast_hot.
      - minor
      - The flag's threshold from the noise covariance with seeded-noise
-       tests, the datasheet's leakage range row by row, and the peaking
-       time kept at 400 ns or more.
-     - project row peaking_time; the rest pending with S1 and S3
+       tests (made: 5 sigma against the same-corner covariance, no false
+       flag in 4800 draws), the datasheet's leakage range row by row (not
+       made, pending with S3), and the peaking time kept at 400 ns or more
+       (412 ns at fast_hot).
+     - project rows peaking_time and flag_errors, tests 31.x to 33.x in
+       tests/reconstruct.test

@@ -7,8 +7,9 @@ package require Tcl 8.6
 namespace eval lull::gain {
     # Held-peak gain at the typical corner in V/fC, OUTP - OUTN for a pulse
     # peak reconstructed from the four samples, with the extracted bank. It
-    # is the gain fitted at 4 fC by the reconstruct bench at typical.
-    variable nominal 0.0672
+    # is the gain fitted at 4 fC by the reconstruct bench at typical (69.91
+    # mV/fC in the CI run of revision e4b0d98).
+    variable nominal 0.0699
 }
 
 # Linear range from a ladder of charges read against a fitted gain. charges

@@ -58,7 +58,8 @@ proc table {path header rows} {
 }
 
 set typical [file join $folder typical.params]
-set tau [parameter $typical shaper_tau]
+set taus [list [parameter $typical shaper_slow] [parameter $typical shaper_fast]]
+set latency [parameter $typical latency]
 
 # ---------------------------------------------------------------------------
 # Linearity, 0.1 to 12 fC at phase 3
@@ -76,7 +77,7 @@ foreach charge $charges {
 set runs [lull::model::acquire linearity $typical $hits]
 set pedestals [lindex $runs 0]
 set amplitudes [lmap samples [lrange $runs 1 end] {
-    dict get [lull::reconstruct::pulse $samples $pedestals $tau $period] amplitude
+    dict get [lull::reconstruct::pulse $samples $pedestals $taus $period] amplitude
 }]
 set gain [expr {[lindex $amplitudes [lsearch -real $charges 4.0]] / 4.0}]
 set rows {}
@@ -108,7 +109,7 @@ set rows {}
 set squares 0.0
 set worst 0.0
 foreach samples [lrange $runs 1 end] hit [lrange $hits 1 end] {
-    set result [lull::reconstruct::pulse $samples $pedestals $tau $period]
+    set result [lull::reconstruct::pulse $samples $pedestals $taus $period -latency $latency]
     set error [expr {[dict get $result time] - [lindex $hit 1]}]
     lappend rows [list [expr {1e9 * [lindex $hit 1]}] [expr {1e9 * $error}]]
     set squares [expr {$squares + $error ** 2}]
@@ -128,7 +129,7 @@ puts [format "time: %.2f ns rms over 64 phases, %.2f ns at the most" \
 # estimate, a check of the weights and the matrix of the noise code.
 set count 2000
 set slow [file join $folder noise.params]
-set tau [parameter $slow shaper_tau]
+set taus [list [parameter $slow shaper_slow] [parameter $slow shaper_fast]]
 set noise [lull::noise::read_matrix [file join $folder covariance.txt]]
 set delay [expr {([dict get $noise phase] + 0.5) * $tick}]
 set hits [list {0 0} [list 4 $delay]]
@@ -137,9 +138,9 @@ foreach draw [lull::noise::draws [dict get $noise rows] $count 20261223] {
 }
 set runs [lull::model::acquire noise $slow $hits]
 set pedestals [lindex $runs 0]
-set clean [dict get [lull::reconstruct::pulse [lindex $runs 1] $pedestals $tau $period] amplitude]
+set clean [dict get [lull::reconstruct::pulse [lindex $runs 1] $pedestals $taus $period] amplitude]
 set amplitudes [lmap samples [lrange $runs 2 end] {
-    dict get [lull::reconstruct::pulse $samples $pedestals $tau $period] amplitude
+    dict get [lull::reconstruct::pulse $samples $pedestals $taus $period] amplitude
 }]
 set mean [expr {[tcl::mathop::+ {*}$amplitudes] / $count}]
 set squares 0.0

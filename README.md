@@ -7,7 +7,7 @@ passive pole-zero CR-RC shaper and a gain-4 Miller amplifier feed four
 sample-and-hold cells clocked at 2 MHz. A multiplexer and a pseudo-differential
 source-follower buffer read the cells out against a matched reference cell.
 Pulse height and arrival time are reconstructed from the four held samples by
-deconvolution of the CR-RC response, and a SystemVerilog sequencer runs
+deconvolution of the shaper's two-pole response, and a SystemVerilog sequencer runs
 acquisition, readout and a test mode with eight injection phases.
 
 ```
@@ -24,7 +24,7 @@ The table below gives the figure of each row of the specification at the
 typical corner and the worst over the three corners (typical; slow_cold at
 3.0 V and -20 C; fast_hot at 3.6 V and 85 C). Every figure comes from one
 run of `signoff run signoff/channel.toml` by .ci/run on a clean clone of
-revision ce2101b (2104 s and 234.2 CPU-minutes for the whole of .ci/run on
+revision e4b0d98 (926 s and 110.2 CPU-minutes for the whole of .ci/run on
 8 cores). Every bench starts from a state of steady operation, with the
 hold cells and the inner plates of their capacitors at the idle level, and
 the pedestal row is judged on the whole channel with its sensor. The
@@ -34,67 +34,78 @@ from .noise and kT/C, as the specification asks, at slow_cold and 85 C. The
 bank's own configuration, signoff/sh_bank.toml, passes DRC (the kit's
 KLayout deck without antenna or density rules), LVS, extraction and its own
 row in the same run and ends in SIGNOFF PASS. The channel's configuration
-ends in SIGNOFF OPEN, because four of the project's own rows stand in
+ends in SIGNOFF OPEN, because three of the project's own rows stand in
 signoff/pending. The datasheet, doc/datasheet.rst, gives every row at every
 corner.
 
 | Row | Limit | Typical | Worst | Source | Bench |
 |---|---|---|---|---|---|
-| function_typical, function | 3.6 to 4.4 fC, 3 to 5 fC | 4.06 fC | 3.98 fC | extracted bank | acquire |
-| amplitude_error | 3 % | 0.25 % | 0.37 % | extracted bank | reconstruct |
-| arrival_time | 20 ns rms | 4.2 ns | 4.2 ns | extracted bank | reconstruct |
+| function_typical, function | 3.6 to 4.4 fC, 3 to 5 fC | 4.16 fC | 4.09 fC | extracted bank | acquire |
+| amplitude_error | 3 % | 0.19 % | 0.24 % | extracted bank | reconstruct |
+| arrival_time | 20 ns rms | 1.7 ns | 2.2 ns | extracted bank | reconstruct |
 | noise | 250 e |  | 230.2 e | extracted bank, estimate | noise |
 | pedestal_spread | 2 mV |  | 0.46 mV (20 samples) | extracted bank | pedestal |
-| ripple | 200 e | 57.3 e | 93.1 e | extracted bank | ripple |
-| test_steps | 15 ns | 0.97 ns | 1.53 ns | extracted bank | testmode |
+| ripple | 200 e | 55.5 e | 87.4 e | extracted bank | ripple |
+| test_steps | 15 ns | 0.75 ns | 0.98 ns | extracted bank | testmode |
 | test_monotonic | 0 | 0 | 0 | extracted bank | testmode |
 | power | 3 mW | 2.66 mW | 2.66 mW | extracted bank | acquire |
-| startup | 20 us | 6.26 us | 8.68 us | extracted bank | powerup |
-| csa_stability | 60 deg at least | 62.3 deg | 62.3 deg | schematic | csa_loop |
+| startup | 20 us | 4.78 us | 10.50 us | extracted bank | powerup |
+| csa_stability | 60 deg at least | 62.4 deg | 62.4 deg | schematic | csa_loop |
 | amp_stability | 60 deg at least | 76.5 deg | 74.5 deg | schematic | amp_loop |
 | vref_stability | 60 deg at least | 67.0 deg | 64.2 deg | schematic | vref_loop |
-| model_agreement | 3 % | 0.15 % | 0.15 % | model against extracted bank | model |
+| model_agreement | 3 % | 0.13 % | 0.13 % | model against extracted bank | model |
 | logic_bench | 0 | 0 | 0 | RTL | logic |
 | logic_reset | 0 | 0 | 0 | RTL | logic |
 | setup_slack | 0 ns at least | 17.30 ns | 17.30 ns | routed sequencer, slow and fast | flow |
 | hold_slack | 0 ns at least | 0.096 ns | 0.096 ns | routed sequencer, slow and fast | flow |
 | route_violations | 0 | 0 | 0 | routed sequencer | flow |
 
+The function rows of this run divide by the former datasheet gain of
+67.2 mV/fC. The gain fitted at typical in the same run is 69.9 mV/fC, which
+is now the datasheet gain (lib/gain.tcl), so 4 fC reads 4.16 fC here and
+will read 4.00 fC with it.
+
 The project's own rows judge steady operation. Two idle acquisitions in a
 row agree within 0.14 mV (start_state_mv, 0.2 mV at most), the pedestal
-spread without mismatch is 0.41 mV at slow_cold and 0.20 mV at fast_hot
+spread without mismatch is 0.40 mV at slow_cold and 0.21 mV at fast_hot
 (pedestal_spread_corners), and the linear range is 20 fC or more at typical
-and fast_hot and 14.3 fC at slow_cold (linear_range_fc, the smaller of
-phases 1 and 5, 12 fC at least). The reconstruction's overflow flag is
-judged on every acquisition of the reconstruct bench and makes no wrong
+and fast_hot and 14.0 fC at slow_cold (linear_range_fc, the smaller of
+phases 1 and 5, 12 fC at least). 0.5 fC read in the acquisition after 10 fC
+is 0.61, 0.62 and 0.05 % off at typical, slow_cold and fast_hot (pileup),
+and 1.23, 0.51 and 1.02 % off 2.5 us after a 10 fC hit that no acquisition
+took (pileup_unacquired), both against 3 %. The overflow and pile-up flags
+are judged on every acquisition of the reconstruct bench and make no wrong
 flag at any corner (flag_errors). The rows peaking_time (412 ns at fast_hot
-against 400 ns), pulse_residue (4.1% against 5%), shifter_delay (1.70 ns
-against 5 ns), shifter_skew (0.13 ns against 0.5 ns) and every reruns_* row
-(0) hold. Four rows are missed and stand in signoff/pending.
+against 400 ns), pulse_residue (0.69 % against 1 %, the pulse against the
+two-pole pulse fitted to it over 8 us), shifter_delay (1.70 ns against
+5 ns), shifter_skew (0.13 ns against 0.5 ns) and every reruns_* row (0)
+hold. Three rows are missed and stand in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| pileup (0.5 fC after 10 fC) | 3 % | 3.77 % | 9.57 % | 0.46 % | reconstruct |
-| leakage_amplitude (5 nA) | 3 % | 0.14 % | 20.80 % | 0.34 % | leakage |
-| csa_stability_small_sensor (100 fF) | 60 deg at least | 57.3 deg | 58.9 deg | 56.4 deg | csa_loop |
-| csa_exponential | 2 % | 2.39 % | 1.76 % | 3.46 % | csa_step |
+| leakage_amplitude (5 nA) | 3 % | 0.10 % | 30.40 % | 0.20 % | leakage |
+| csa_stability_small_sensor (100 fF) | 60 deg at least | 57.4 deg | 59.0 deg | 56.5 deg | csa_loop |
+| csa_exponential | 2 % | 2.38 % | 1.76 % | 3.46 % | csa_step |
 
-The last two follow from the shield divider of the CSA returning its
-current into VREF, which the loop benches take from the channel's bias
-block. The stretch row of arrival time is met (4.2 ns against 8 ns), and
-that of noise is missed (230.2 e against 150 e). The nominal held-peak gain
-is 68.2 mV/fC at typical (OUTP - OUTN, reconstructed peak over charge,
-bench reconstruct), and the peaking time of the CSA and shaper is 545 ns at
-typical, 688 ns at slow_cold and 412 ns at fast_hot. The figures at the
-crossings of the corners are in the design notes (section 6). They were
-made on an earlier revision and have not been run again.
+The first follows from the leakage's DC path through the feedback line and
+the pole-zero network, and the last two from the shield divider of the CSA
+returning its current into VREF, which the loop benches take from the
+channel's bias block. The stretch row of arrival time is met (2.2 ns against
+8 ns), and that of noise is missed (230.2 e against 150 e). The held-peak
+gain is 69.9 mV/fC at typical (OUTP - OUTN, reconstructed peak over charge,
+bench reconstruct). The pulse is fitted with time constants of 806 and
+378 ns and a latency of 8.8 ns at typical, 1052 and 466 ns and 8.0 ns at
+slow_cold, and 592 and 290 ns and 10.2 ns at fast_hot, and its peaking time
+is 544, 686 and 412 ns. The figures at the crossings of the corners are in
+the design notes (section 6). They were made on an earlier revision and
+have not been run again.
 
-.ci/run took 234.2 CPU-minutes, over the project's budget of 120. The benches
-of the revision before took 122.6 to 155.2 CPU-minutes on other machines,
-and on this machine the acquire bench took about 1.6 times as much CPU
-inside CI's parallel run as alone, so the figure moves with the machine and
-its load. The cost of each bench is printed by `make check` and given in
-the design notes (note 10.5).
+.ci/run took 110.2 CPU-minutes, within the project's budget of 120. The
+same script took 118.1 CPU-minutes for revision afb8c60 on this machine and
+234.2 for revision ce2101b on the machine of an earlier session, so the
+figure moves with the machine by more than the margin, and the budget stays
+listed in signoff/pending. The cost of each bench is printed by `make check`
+and given in the design notes (note 11.7).
 
 ## Use
 
@@ -137,9 +148,9 @@ ran, which must stay under 120 minutes.
 
 Four faults are planted by sign-off in a copy of the project: the shield
 divider connected end for end (tests/faults/shield_taps_reversed.patch),
-which fails csa_stability, the shaper's integrating resistor drawn 600 um
-long instead of 1600 um (tests/faults/shaper_ri_digit.patch), which fails
-model_agreement at slow_cold (row model_agreement_slow_cold), the bank's
+which fails csa_stability, the shaper's pole-zero resistor drawn 9.5 um
+long instead of 49.5 um (tests/faults/shaper_rpz_digit.patch), which moves
+the model's pulse with it and fails pulse_residue, the bank's
 dummies wired to the phase of their own switch
 (tests/faults/dummy_phase.patch), which fails LVS, and the test pulse fired
 one CLK16 period late (tests/faults/injection_phase_off_by_one.patch),
