@@ -1489,10 +1489,10 @@ e4b0d98 the flag marks the acquisition after the hit never acquired at
 every corner, and the one after 10 fC at typical and slow_cold, where the
 tail stands 22 and 61 mV at S0 (4.8 mV at fast_hot). All of these read
 within 1.3 %, so none was required, and no isolated hit was flagged
-(flag_errors 0). The tests add seeded noise
-of a stand-in covariance (0.9 mV with a correlation of 0.8 between
-neighbours and 0.3 mV of white noise) to isolated hits of 30 and 600 mV at
-eight phases, 2400 draws each, and count no false flag. At 30 mV the
+(flag_errors 0). The tests add seeded noise of a stand-in covariance
+(0.9 mV with a correlation of 0.8 between neighbours and 0.3 mV of white
+noise) to isolated hits of 30 and 600 mV at eight phases, 2400 draws each,
+and count no false flag. At 30 mV the
 existing check that eta lies within 0.02 of 0 to 1 refuses 23 of the draws
 at phases 0 and 1 as no hit, before the flag is reached.
 
@@ -1502,13 +1502,15 @@ at phases 0 and 1 as no hit, before the flag is reached.
 The model takes the fitted two-pole pulse, scaled to the CSA step times the
 shaper's gain, and the fitted latency in place of the CR-RC pulse of one
 time constant convolved with the CSA's rise and the amplifier's delay. The
-planted shaper fault dropped a digit of Ri, which now only moves both
-fitted constants, and the model followed it. It now drops a digit of Rpz
-(9.5 um for 49.5 um), which leaves the CSA's decay in the pulse as a slow
-tail. The model still agrees with the transistors (0.12 % at slow_cold on a
-scratch copy) because it takes the same pulse, but pulse_residue reads 2.08,
-2.29 and 1.41 % at the three corners against its 1 % and fails. The row
-model_agreement_slow_cold, which existed for the former fault, is gone.
+planted shaper fault dropped a digit of Ri. The pulse then keeps two real
+poles, which the fit and the model take from the same block run, so that
+fault was replaced without being run again. The new fault drops a digit of
+Rpz (9.5 um for 49.5 um), which leaves the CSA's decay in the pulse as a
+slow tail. On a scratch copy the model still agrees with the transistors
+(0.12 % at slow_cold), because it takes the same pulse, but pulse_residue
+reads 2.08, 2.29 and 1.41 % at typical, slow_cold and fast_hot against its
+1 % and fails. The row model_agreement_slow_cold, which existed for the
+former fault, is gone.
 
 11.6 Idle level after a large hit
 ---------------------------------
