@@ -788,10 +788,10 @@ reconstruction take.
 7.4 Long records
 ----------------
 
-The records below ran through the model with ``make records`` at revision
-2c87869, with the parameters of the model bench at typical and the
-reconstruction of equal time constants of that revision. They are too long
-for CI, gate nothing, and have not been run with the two-pole pulse.
+The records below ran through the model with ``make records``, with the
+circuits of revision e4b0d98 and the parameters of the model bench at
+typical (at slow_cold and 85 C for the noise). They are too long for CI and
+gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -805,12 +805,15 @@ for CI, gate nothing, and have not been run with the two-pole pulse.
      - The model is linear, so this record checks only the reconstruction
        chain. The transistors' linearity is the amplitude_error row.
    * - Time error over 64 phases, 4 fC
-     - 4.11 ns rms, 6.64 ns at the most
-     - The whole channel gives 4.22 ns rms over its eight phases at
-       typical (reconstruct bench, CI run of section 5).
+     - 0.78 ns rms, 4.87 ns at the most
+     - -0.48 ns at every phase, the half nanosecond by which the cells open
+       after the nominal edge, but -4.87 ns for the hit 496 ns after S1,
+       whose pulse starts after S2. The whole channel gives 1.73 ns rms
+       over its eight phases at typical (section 5).
    * - Noise Monte Carlo, 2000 draws, seed 20261223
-     - 230.9 e rms against the estimate's 238.8 e
-     - slow_cold and 85 C, phase 7 (section 6)
+     - 234.5 e rms against the estimate's 230.2 e
+     - slow_cold and 85 C, phase 5 (section 6), 1.9 % above the estimate
+       against a standard error of 1.6 %
 
 8 Sequencer
 ===========
@@ -873,7 +876,8 @@ The picture is drawn by ``make plot`` (layout/plot_bank.py) from the GDS of
 =========
 
 The curves are drawn by doc/curves.gp (``make curves``) from the tables of
-``make records`` at revision 2c87869, typical unless named.
+``make records`` with the circuits of revision e4b0d98, typical unless
+named.
 
 .. image:: curve_pulse.png
 
@@ -935,6 +939,6 @@ SIGNOFF PASS.
   small. The flow's own LVS and a KLayout DRC of the sequencer's routed
   layout were not run, because the flow's ``make lvs`` fails as installed
   and no row asks for them.
-* The model bench compares one hit at one phase. The long records of
-  section 7.4 and the crossings of the design notes (section 6) were made
-  on earlier revisions and have not been run again.
+* The model bench compares one hit at one phase. The crossings of the
+  design notes (section 6) were made on earlier revisions and have not been
+  run again.
