@@ -919,7 +919,10 @@ SIGNOFF PASS.
   block the CSA loop keeps 56.5 to 59.0 degrees against 60.
 * csa_exponential: with VREF from the bias block the CSA step deviates up to
   3.46 % from one exponential against 2 %, because VREF moves with the
-  shield divider's current.
+  shield divider's current. A return amplifier of its own for the divider
+  met this row and the one above in single runs, but missed pulse_residue
+  at fast_hot and start_state_mv at slow_cold, and is not in the channel
+  (design notes, note 12.1).
 * The whole of .ci/run took 110.2 CPU-minutes in the run of section 5,
   within the project's budget of 120, but 234.2 CPU-minutes for an earlier
   revision on another machine, so the budget stays listed (design notes,

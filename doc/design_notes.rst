@@ -1555,3 +1555,63 @@ where they took 164 s, because the shaper's fault now reruns the tau bench
 where it reran the model bench. The same benches took 234.2 CPU-minutes for
 revision ce2101b on the machine of an earlier session (note 10.5).
 
+
+12 Front end against leakage and VREF
+=====================================
+
+12.1 Return amplifier for the shield divider, not taken
+-------------------------------------------------------
+
+The shield divider of the CSA returns its current into VREF, which moves
+3.5 mV on a 190 mV step at typical and 5.2 mV on 199 mV at fast_hot, and
+the rows csa_exponential and csa_stability_small_sensor stand in
+signoff/pending for it. A return amplifier of its own was designed and run
+on a scratch branch from revision cc24286, and is not in the channel. It
+copied the VREF buffer's topology inside csa_core: a PMOS pair of
+40/0.5 um on a 30 uA cascoded tail from the CSA's own bias, an NMOS mirror
+of 5/1 um, a 120/0.5 um NMOS output device that sinks, a 40 uA cascoded
+PMOS source, and Miller compensation of a 9 um cap_cmim with 12 kOhm. Its
+reference was VREF through 10.9 MOhm of rhigh and 3.76 pF (a corner near
+4 kHz), shorted while the CSA's reset holds the line. The CSA's follower
+sink went from 60 to 45 uA to pay for it, xrd0 became 412 Ohm, and the
+CSA's compensation capacitor got 3.2 kOhm in series. Its own loop kept
+59.8, 56.0 and 57.9 degrees at 149, 190 and 113 MHz. The table below gives
+the rows that it moved (single runs of ``signoff sim`` at each corner,
+schematic of every block but the bank).
+
+===============================  =========  =====================  =====================
+Row                              Limit      Before                 With the return
+===============================  =========  =====================  =====================
+csa_exponential, %               2          2.38 / 1.76 / 3.46     1.28 / 0.97 / 1.79
+csa_stability_small_sensor, deg  60         57.4 / 59.0 / 56.5     61.7 / 64.1 / 61.2
+csa_stability, deg               60         62.4 / 63.1 / 63.5     66.1 / 67.4 / 67.2
+power at typical, mW             3          2.66                   2.84
+noise at slow_cold, 85 C, e      250        230.2                  229.7
+startup, us                      20         4.78 / 7.81 / 10.50    4.70 / 7.72 / 4.03
+pulse_residue, %                 1          0.46 / 0.28 / 0.69     0.90 / 0.68 / 1.38
+start_state_mv, mV               0.2        0.085 / 0.101 / 0.143  0.184 / 0.320 / 0.055
+pileup, %                        3          0.61 / 0.62 / 0.05     0.80 / 1.08 / 0.10
+arrival_time, ns rms             20         1.73 / 2.08 / 2.21     1.57 / 1.89 / 1.94
+===============================  =========  =====================  =====================
+
+It met the two rows that it was built for, but two rows that the channel
+meets today failed, so it was not taken. pulse_residue peaks about 10 ns
+after the hit, at the start of the fitted pulse. With the return amplifier
+and every other device at its former value it read 0.89 and 1.38 % at
+typical and fast_hot, a 12.8 kOhm dummy load on VREF made it worse, and a
+faster CSA brought fast_hot only to 1.13 % while the loop with a 100 fF
+sensor fell to 53 to 59 degrees. Setting xrd0 against the return's
+impedance at the CSA loop's crossing made the step worse (6.5 and 9.5 % at
+100 Ohm), because that impedance is mostly inductive (228 + j553 Ohm at
+57 MHz at typical). A plain copy of the VREF buffer with a 30 uA sink gave
+2.25, 1.73 and 3.07 % and 54 to 56 degrees.
+
+start_state_mv moved between 0.02 and 0.33 mV with small changes of the
+design at one corner or another. The power-up writes the settled state
+with wrnodev, which gives node voltages to six significant digits, so a
+node near 3.3 V is rounded by up to about 10 uV, and the folding source
+turns that into a jump of 100 to 200 uV at the CSA output when the
+acquisition starts. The pedestal deck rerun from a state at full precision
+jumped +5 uV where it jumped -201 uV at slow_cold. The circuit of the
+channel passes this row with the same rounding, and the start state's
+precision is not changed yet.
