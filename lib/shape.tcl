@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require lull::reconstruct 1.0
 
 namespace eval ::lull::shape {
     namespace export read_wave residue crrc two_pole fit fit_residue
@@ -127,6 +128,8 @@ proc ::lull::shape::HalfFall {} {
 # (exp(-u/slow) - exp(-u/fast)) / (1/fast - 1/slow) with u = time - start,
 # written as u exp(-u/slow) Phi(u (1/fast - 1/slow)) so that it stays exact
 # as fast tends to slow, where it becomes crrc. Scaled to peak at its top.
+# Phi and the peak time are the reconstruction's own, so the fit and the
+# kernel take one pulse.
 proc ::lull::shape::two_pole {peak start slow fast time} {
     foreach {name value} [list slow $slow fast $fast] {
         if {![IsFinite $value] || $value <= 0} {
@@ -144,29 +147,10 @@ proc ::lull::shape::two_pole {peak start slow fast time} {
         lassign [list $fast $slow] slow fast
     }
     set rate [expr {1.0 / $fast - 1.0 / $slow}]
-    set top [PeakTime $slow $fast]
+    set top [::lull::reconstruct::PeakTime $slow $fast]
     set u [expr {$time - $start}]
-    expr {$peak * $u * exp(($top - $u) / $slow) * [Phi [expr {$rate * $u}]]
-          / ($top * [Phi [expr {$rate * $top}]])}
-}
-
-# slow fast ln(slow/fast) / (slow - fast), slow when they are equal
-proc ::lull::shape::PeakTime {slow fast} {
-    set excess [expr {$slow / $fast - 1.0}]
-    if {abs($excess) < 1e-3} {
-        return [expr {$slow * (1.0 - $excess / 2.0 + $excess**2 / 3.0
-                               - $excess**3 / 4.0 + $excess**4 / 5.0)}]
-    }
-    expr {$slow * log($slow / $fast) / $excess}
-}
-
-# (1 - exp(-z)) / z
-proc ::lull::shape::Phi {z} {
-    if {abs($z) < 1e-2} {
-        return [expr {1.0 - $z / 2.0 + $z**2 / 6.0 - $z**3 / 24.0
-                      + $z**4 / 120.0 - $z**5 / 720.0}]
-    }
-    expr {(1.0 - exp(-$z)) / $z}
+    expr {$peak * $u * exp(($top - $u) / $slow) * [::lull::reconstruct::Phi [expr {$rate * $u}]]
+          / ($top * [::lull::reconstruct::Phi [expr {$rate * $top}]])}
 }
 
 # ---------------------------------------------------------------------------
@@ -432,9 +416,9 @@ proc ::lull::shape::fit {wave hit {span 8e-6}} {
         return -code error -errorcode {LULL SHAPE FIT} \
             "the fitted latency $delay s is beyond $latency_limit s"
     }
-    set top [PeakTime [expr {1.0 / $low}] [expr {1.0 / $high}]]
+    set top [::lull::reconstruct::PeakTime [expr {1.0 / $low}] [expr {1.0 / $high}]]
     set peak [expr {$amplitude * $top * exp(-$low * $top)
-                    * [Phi [expr {($high - $low) * $top}]]}]
+                    * [::lull::reconstruct::Phi [expr {($high - $low) * $top}]]}]
     if {$peak <= 0} {
         return -code error -errorcode {LULL SHAPE FIT} \
             "the fitted peak is not positive"
