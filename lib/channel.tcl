@@ -145,23 +145,24 @@ proc lull::channel::body {args} {
         lappend lines "vtpl     vtpl  0  dc $vtpl"
         lappend lines "* sensor and its charge, a 2 ns pulse centred on each hit"
         lappend lines [format "xsensor  in  0  sensor  leak=%g" $leak]
+        set pulses {}
         set index 0
         foreach hit $hits {
             set amount [dict get $hit charge]
             if {!$test && $amount > 0} {
                 set offset [expr {[edge [start_edge $index]] - [edge 0]}]
-                set start [expr {$offset + [hit_time [dict get $hit phase]] - $width / 2}]
-                set current [expr {$amount * 1e-15 / $width}]
-                lappend lines [format "iq%d  in  0  pulse(0 %g %g 0.1n 0.1n %g 1)" \
-                    $index $current $start [expr {$width - 0.1e-9}]]
+                lappend pulses $index $amount [expr {$offset + [hit_time [dict get $hit phase]]}]
             }
             incr index
         }
         foreach {amount time} [join $stray] {
-            set start [expr {[edge 0] + $time - $width / 2}]
-            lappend lines [format "iq%d  in  0  pulse(0 %g %g 0.1n 0.1n %g 1)" \
-                $index [expr {$amount * 1e-15 / $width}] $start [expr {$width - 0.1e-9}]]
+            lappend pulses $index $amount [expr {[edge 0] + $time}]
             incr index
+        }
+        foreach {index amount centre} $pulses {
+            lappend lines [format "iq%d  in  0  pulse(0 %g %g 0.1n 0.1n %g 1)" \
+                $index [expr {$amount * 1e-15 / $width}] [expr {$centre - $width / 2}] \
+                [expr {$width - 0.1e-9}]]
         }
         lappend lines "xdut  in vtph vtpl ibias clk2 clk16 rst start test auto ph0 ph1 ph2"
         lappend lines "+     busy slot0 slot1 outp outn vdd 0 dvdd 0 channel"
