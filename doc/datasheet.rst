@@ -923,10 +923,10 @@ SIGNOFF PASS.
   met this row and the one above in single runs, but missed pulse_residue
   at fast_hot and start_state_mv at slow_cold, and is not in the channel
   (design notes, note 12.1).
-* The whole of .ci/run took 110.2 CPU-minutes in the run of section 5,
-  within the project's budget of 120, but 234.2 CPU-minutes for an earlier
-  revision on another machine, so the budget stays listed (design notes,
-  note 11.7).
+* The whole of .ci/run took 110.2 CPU-minutes in the run of section 5 and
+  85.6 for revision 458ebff, within the project's budget of 120, but 126.7
+  beside another job and 234.2 for an earlier revision on another machine
+  (design notes, note 11.7).
 * An idle acquisition 13.5 us after a 10 fC hit reads 0.36 to 0.39 mV low at
   slow_cold (design notes, note 11.6), about 1.1 % of 0.5 fC.
 * The noise stretch row (150 e) is missed with 230.2 e. The thermal noise of

@@ -1553,7 +1553,12 @@ to 15 % on benches that this revision leaves alone (testmode, ripple), so
 the difference is mostly the machine's load. The planted faults took 17 s
 where they took 164 s, because the shaper's fault now reruns the tau bench
 where it reran the model bench. The same benches took 234.2 CPU-minutes for
-revision ce2101b on the machine of an earlier session (note 10.5).
+revision ce2101b on the machine of an earlier session (note 10.5). A clean
+clone of revision 990a7c0 took 126.7 CPU-minutes while another simulation
+job ran beside it, and one of revision 458ebff 85.6 CPU-minutes on the
+quiet machine. The budget is met in the clean runs and is no longer listed
+in signoff/pending, but the spread shows how little a slower machine would
+leave.
 
 
 12 Front end against leakage and VREF
