@@ -167,7 +167,10 @@ RST_N low opens every cell switch, resets both buses and returns the
 injection switch to VTPH at once, with no clock. Once RST_N has been low for
 0.4 to 1.1 us the CSA input is also tied to VREF, Cf and every segment of
 the feedback line are shorted, and the bias filters are shorted, so that the
-CSA, the line and its shields stand at VREF when the reset ends. After RST_N
+CSA, the line and its shields stand at VREF when the reset ends. The
+start-up figures of section 5 hold with RST_N held low through a 10 us
+supply ramp and released at its end. With RST_N released 2 us after a 1 us
+ramp, the channel fails the 20 us start-up at slow_cold. After RST_N
 rises the sequencer locks to the first CLK2 rising edge that follows a CLK16
 falling edge with CLK2 low, and takes START from the next CLK2 edge on.
 
@@ -175,11 +178,11 @@ falling edge with CLK2 low, and takes START from the next CLK2 edge on.
 ================
 
 lib/reconstruct.tcl (package lull::reconstruct) reconstructs amplitude and
-time from the four samples of one acquisition, less the four pedestals of an
-acquisition without a hit. The pole-zero network cancels the CSA's decay,
-and the shaper's two sections load each other, so the pulse at the
-amplifier output is that of two real poles with a slow and a fast time
-constant t_s and t_f. With a = exp(-T/t_s), b = exp(-T/t_f), c = sqrt(a b),
+time from the four samples of one acquisition, less the four pedestals, each
+averaged over many acquisitions without a hit. The pole-zero network
+cancels the CSA's decay, and the shaper's two sections load each other, so
+the pulse at the amplifier output is that of two real poles with a slow and
+a fast time constant t_s and t_f. With a = exp(-T/t_s), b = exp(-T/t_f), c = sqrt(a b),
 T = 500 ns and pedestal-subtracted samples A0 to A3 it computes
 
 ::
@@ -320,7 +323,9 @@ figure marked open stands in signoff/pending.
      - –
      - extracted bank
      - pedestal
-   * - ripple
+   * - ripple (20 mV peak to peak. The figures are the worst of ten
+       ripple phases 5 ns apart. The disturbance peaks between two of
+       them, so the worst phase gives more.)
      - 200 e
      - 55.5
      - 42.2
@@ -369,7 +374,8 @@ figure marked open stands in signoff/pending.
      - 64.2
      - schematic
      - vref_loop
-   * - startup
+   * - startup (RST_N low through a 10 us supply ramp, released at its
+       end)
      - 20 us
      - 4.78
      - 7.81
@@ -524,8 +530,9 @@ reconstruct bench) is 69.9 mV/fC at typical, 68.7 mV/fC at slow_cold and
 datasheet gain, 67.2 mV/fC, and read 4.16 fC at typical. The gain at
 typical, 69.9 mV/fC, is now the datasheet gain (lib/gain.tcl), with which
 the same samples read 4.00 fC. Stretch rows gate nothing. The arrival-time
-stretch row (8 ns) is met with 2.21 ns at fast_hot, the worst corner, and
-the noise stretch row (150 e) is not, with 230.2 e.
+stretch row (8 ns) is met with 2.21 ns at fast_hot, the worst corner, in
+noiseless transient runs, without device noise, and the noise stretch row
+(150 e) is not, with 230.2 e.
 
 The charge range at each corner is the linear range of the reconstruct
 bench: 0.5 fC up to the charge read within 3 %, found on a ladder of 10, 14
@@ -569,18 +576,22 @@ model's 1 nA, and the noise row is given there.
 ================
 
 ngspice's transient analysis is noiseless, so the noise row is an estimate,
-made by the noise bench at slow_cold and 85 C. .noise of the CSA, shaper and
-amplifier, with the sensor's 1 nA leakage as a diode and every resistor
-noisy, gives the one-sided spectrum S(f) at the amplifier output. Its
-covariance between sample instants kT apart, the integral of
-S(f) cos(2 pi f kT) over f for k = 0 to 3, forms a 4 x 4 matrix. The kT/C of
-the 1 pF hold capacitors and the buffer's integrated noise are added on its
-diagonal, and the reference capacitor's kT/C in every element, because one
-held reference is subtracted from all four samples. The matrix is weighted
-by the partial derivatives of the reconstructed peak with respect to A0 to
-A3 and converted to electrons with the gain of a 4 fC run at the same
-corner and phase. The worst of the eight phases is the figure. The spectrum
-is taken at the amplifier output, so that gain and the buffer's noise are
+made by the noise bench at slow_cold and 85 C. The row is judged there,
+where the specification states it. That is not the worst corner: the fast
+corner at 85 C gives more noise. .noise of the CSA, shaper and amplifier,
+with the sensor's 1 nA leakage as a diode and every resistor noisy, gives
+the one-sided spectrum S(f) at the amplifier output. Its covariance between
+sample instants kT apart, the integral of S(f) cos(2 pi f kT) over f for
+k = 0 to 3, forms a 4 x 4 matrix. The kT/C of the 1 pF hold capacitors and
+the buffer's integrated noise are added on its diagonal, and the reference
+capacitor's kT/C in every element, because one held reference is subtracted
+from all four samples. The estimate takes the pedestals as noiseless,
+averaged over many idle acquisitions. With the pedestals of a single idle
+acquisition the noise row fails. The matrix is weighted by the partial
+derivatives of the reconstructed peak with respect to A0 to A3 and
+converted to electrons with the gain of a 4 fC run at the same corner and
+phase. The worst of the eight phases is the figure. The spectrum is taken
+at the amplifier output, so that gain and the buffer's noise are
 divided by the path gain from the amplifier output to OUTP - OUTN. The path
 is read once, at S2 of the phase whose S2 lies flattest on the pulse
 (phase 0, 469 ns after the hit, 0.939), and used at every phase, because a
@@ -932,7 +943,7 @@ SIGNOFF PASS.
 * The noise stretch row (150 e) is missed with 230.2 e. The thermal noise of
   the Rf line alone gives 199.7 e at the worst phase, so the stretch row
   needs a different feedback element, not a smaller correction. The limit
-  of 250 e is met with 7.9% of margin.
+  of 250 e is met at slow_cold and 85 C with 7.9% of margin.
 * The model is linear. It has no saturation, so its linearity record checks
   the reconstruction and not the circuit. Its pole-zero cancellation is
   ideal, and it takes the two-pole pulse fitted to a block run, so faults

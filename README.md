@@ -30,10 +30,14 @@ hold cells and the inner plates of their capacitors at the idle level, and
 the pedestal row is judged on the whole channel with its sensor. The
 sample-and-hold bank is simulated as drawn and extracted (capacitance only),
 and every other block from its schematic. The noise figure is an estimate
-from .noise and kT/C, as the specification asks, at slow_cold and 85 C. The
-bank's own configuration, signoff/sh_bank.toml, passes DRC (the kit's
-KLayout deck without antenna or density rules), LVS, extraction and its own
-row in the same run and ends in SIGNOFF PASS. The channel's configuration
+from .noise and kT/C, as the specification asks, at slow_cold and 85 C,
+where the specification states the row. That is not the worst corner: the
+fast corner at 85 C gives more noise. The estimate takes the pedestals as
+noiseless, averaged over many idle acquisitions. With the pedestals of a
+single idle acquisition the noise row fails. The bank's own configuration,
+signoff/sh_bank.toml, passes DRC (the kit's KLayout deck without antenna or
+density rules), LVS, extraction and its own row in the same run and ends in
+SIGNOFF PASS. The channel's configuration
 ends in SIGNOFF OPEN, because three of the project's own rows stand in
 signoff/pending. The datasheet, doc/datasheet.rst, gives every row at every
 corner.
@@ -43,13 +47,13 @@ corner.
 | function_typical, function | 3.6 to 4.4 fC, 3 to 5 fC | 4.16 fC | 4.09 fC | extracted bank | acquire |
 | amplitude_error | 3 % | 0.19 % | 0.24 % | extracted bank | reconstruct |
 | arrival_time | 20 ns rms | 1.7 ns | 2.2 ns | extracted bank | reconstruct |
-| noise | 250 e |  | 230.2 e | extracted bank, estimate | noise |
+| noise | 250 e |  | 230.2 e at slow_cold and 85 C | extracted bank, estimate | noise |
 | pedestal_spread | 2 mV |  | 0.46 mV (20 samples) | extracted bank | pedestal |
-| ripple | 200 e | 55.5 e | 87.4 e | extracted bank | ripple |
+| ripple (20 mV peak to peak. The figures are the worst of ten ripple phases 5 ns apart. The disturbance peaks between two of them, so the worst phase gives more.) | 200 e | 55.5 e | 87.4 e | extracted bank | ripple |
 | test_steps | 15 ns | 0.75 ns | 0.98 ns | extracted bank | testmode |
 | test_monotonic | 0 | 0 | 0 | extracted bank | testmode |
 | power | 3 mW | 2.66 mW | 2.66 mW | extracted bank | acquire |
-| startup | 20 us | 4.78 us | 10.50 us | extracted bank | powerup |
+| startup (RST_N low through a 10 us supply ramp, released at its end) | 20 us | 4.78 us | 10.50 us | extracted bank | powerup |
 | csa_stability | 60 deg at least | 62.4 deg | 62.4 deg | schematic | csa_loop |
 | amp_stability | 60 deg at least | 76.5 deg | 74.5 deg | schematic | amp_loop |
 | vref_stability | 60 deg at least | 67.0 deg | 64.2 deg | schematic | vref_loop |
@@ -90,10 +94,11 @@ hold. Three rows are missed and stand in signoff/pending.
 The first follows from the leakage's DC path through the feedback line and
 the pole-zero network, and the last two from the shield divider of the CSA
 returning its current into VREF, which the loop benches take from the
-channel's bias block. The stretch row of arrival time is met (2.2 ns against
-8 ns), and that of noise is missed (230.2 e against 150 e). The held-peak
-gain is 69.9 mV/fC at typical (OUTP - OUTN, reconstructed peak over charge,
-bench reconstruct). The pulse is fitted with time constants of 806 and
+channel's bias block. The stretch row of arrival time is met in noiseless
+transient runs, without device noise (2.2 ns against 8 ns), and that of
+noise is missed (230.2 e against 150 e). The held-peak gain is 69.9 mV/fC
+at typical (OUTP - OUTN, reconstructed peak over charge, bench
+reconstruct). The pulse is fitted with time constants of 806 and
 378 ns and a latency of 8.8 ns at typical, 1052 and 466 ns and 8.0 ns at
 slow_cold, and 592 and 290 ns and 10.2 ns at fast_hot, and its peaking time
 is 544, 686 and 412 ns. The figures at the crossings of the corners are in
