@@ -936,8 +936,10 @@ SIGNOFF PASS.
   (design notes, note 12.1).
 * The whole of .ci/run took 110.2 CPU-minutes in the run of section 5 and
   85.6 for revision 458ebff, within the project's budget of 120, but 126.7
-  beside another job and 234.2 for an earlier revision on another machine
-  (design notes, note 11.7).
+  beside another job and 234.2 for an earlier revision on another machine.
+  Revision 1d5cb70, with the same circuits as 458ebff, took 218.9 on a
+  slower machine, so the budget stands in signoff/pending (design notes,
+  note 11.7).
 * An idle acquisition 13.5 us after a 10 fC hit reads 0.36 to 0.39 mV low at
   slow_cold (design notes, note 11.6), about 1.1 % of 0.5 fC.
 * The noise stretch row (150 e) is missed with 230.2 e. The thermal noise of

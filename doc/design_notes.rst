@@ -1556,9 +1556,10 @@ where it reran the model bench. The same benches took 234.2 CPU-minutes for
 revision ce2101b on the machine of an earlier session (note 10.5). A clean
 clone of revision 990a7c0 took 126.7 CPU-minutes while another simulation
 job ran beside it, and one of revision 458ebff 85.6 CPU-minutes on the
-quiet machine. The budget is met in the clean runs and is no longer listed
-in signoff/pending, but the spread shows how little a slower machine would
-leave.
+quiet machine. A clean clone of revision 1d5cb70, with the same circuits,
+took 218.9 CPU-minutes and 1787 s on an 8-core 2.0 GHz Xeon, every bench
+1.5 to 2.8 times as long, so the budget is missed there and stands in
+signoff/pending again.
 
 
 12 Front end against leakage and VREF

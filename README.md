@@ -105,14 +105,16 @@ is 544, 686 and 412 ns. The figures at the crossings of the corners are in
 the design notes (section 6). They were made on an earlier revision and
 have not been run again.
 
-.ci/run took 110.2 CPU-minutes, within the project's budget of 120, and
-85.6 CPU-minutes for revision 458ebff on a clean clone of this machine. The
-same script took 126.7 CPU-minutes for revision 990a7c0 with another job
-beside it, and 234.2 for revision ce2101b on the machine of an earlier
-session, so the figure moves with the machine and its load. The budget is
-met in the clean runs on this machine and is no longer listed as open. The
-cost of each bench is printed by `make check` and given in the design notes
-(note 11.7).
+.ci/run took 110.2 CPU-minutes in the run above, within the project's
+budget of 120, and 85.6 CPU-minutes for revision 458ebff on a clean clone
+on the same machine. The same script took 126.7 CPU-minutes for revision
+990a7c0 with another job beside it, and 234.2 for revision ce2101b on
+another machine. A clean clone of revision 1d5cb70, with the same circuits
+as 458ebff, took 218.9 CPU-minutes and 1787 s on 8 cores of a slower
+machine (2.0 GHz Xeon), with every bench 1.5 to 2.8 times as long. The
+figure moves with the machine by more than the margin, so the budget
+stands in signoff/pending. The cost of each bench is printed by
+`make check` and given in the design notes (note 11.7).
 
 ## Use
 
