@@ -182,8 +182,9 @@ time from the four samples of one acquisition, less the four pedestals, each
 averaged over many acquisitions without a hit. The pole-zero network
 cancels the CSA's decay, and the shaper's two sections load each other, so
 the pulse at the amplifier output is that of two real poles with a slow and
-a fast time constant t_s and t_f. With a = exp(-T/t_s), b = exp(-T/t_f), c = sqrt(a b),
-T = 500 ns and pedestal-subtracted samples A0 to A3 it computes
+a fast time constant t_s and t_f. With a = exp(-T/t_s), b = exp(-T/t_f),
+c = sqrt(a b), T = 500 ns and pedestal-subtracted samples A0 to A3 it
+computes
 
 ::
 

@@ -37,10 +37,9 @@ noiseless, averaged over many idle acquisitions. With the pedestals of a
 single idle acquisition the noise row fails. The bank's own configuration,
 signoff/sh_bank.toml, passes DRC (the kit's KLayout deck without antenna or
 density rules), LVS, extraction and its own row in the same run and ends in
-SIGNOFF PASS. The channel's configuration
-ends in SIGNOFF OPEN, because three of the project's own rows stand in
-signoff/pending. The datasheet, doc/datasheet.rst, gives every row at every
-corner.
+SIGNOFF PASS. The channel's configuration ends in SIGNOFF OPEN, because
+three of the project's own rows stand in signoff/pending. The datasheet,
+doc/datasheet.rst, gives every row at every corner.
 
 | Row | Limit | Typical | Worst | Source | Bench |
 |---|---|---|---|---|---|
